@@ -1,0 +1,125 @@
+* noise: input-referred noise 0.1 to 10 Hz with the Randles load (.noise, default sparse solver, not KLU)
+* Input: the sensor's current source IIN (into INP). Output: the differential current of the two ring
+* mirrors' output devices, their drains held at the rings' mean node voltage (1.0 V); a current-controlled
+* voltage source (1 V/A) turns i(VOP) - i(VON) into the output node NOUT.
+* Printed: in_rms_pa (the whole), and each contributor group's integrated input-referred share:
+* OTA (pair, loads, keep-alive, output stage, tail), V-I pair, V-I tails (devices and source resistors),
+* ring mirrors (ring_mirror from cells/ring_mirror.spice), and the rest (Rf, Rdeg, CMFB, bias, cell)
+* as the total less the named groups. Group names follow the schematic's instance names.
+* Poly resistor noise: a lone res_high_po (w=1 l=1015, 330 kOhm) driven by a current source gave
+* 7.397e-8 V/rtHz flat from 1 to 100 Hz against 4kTR = 7.397e-8 V/rtHz at 27 C: thermal noise is in,
+* with no 1/f term (scratch run, tt).
+* Before measuring, the operating point is checked: output common mode within 50 mV of VCM and
+* ICP + ICN within 16..24 uA; otherwise no figure is printed and the run fails.
+.include cells/bias.spice
+.include cells/core.spice
+.include cells/frontend.spice
+.include cells/ring_mirror.spice
+VSUP VSUP 0 {vdd}
+RSUP VSUP VDDA 1
+IREF VDDA IREF 1u
+XB VDDA 0 IREF VBP VCM bias
+XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP IREF frontend
+VMP ICP ICPM 0
+VMN ICN ICNM 0
+XRMP VDDA 0 ICPM IOP ring_mirror
+XRMN VDDA 0 ICNM ION ring_mirror
+VOP IOP 0 1.0
+VON ION 0 1.0
+HOUT NOUT 0 poly(2) VOP VON 0 1 -1
+* sensor: Iin flows out of the sensor into INP; Randles cell between INP and INN
+IIN INN INP dc 0 ac 1
+RS INP C1 1k
+RCT C1 INN 10meg
+CDL C1 INN 100n
+.control
+set num_threads=1
+op
+let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
+let isum = i(vmp) + i(vmn)
+if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
+  echo "ERROR: output common mode or ICP+ICN out of window, no figure printed"
+  print vcm_err isum
+  quit 1
+end
+noise v(nout) iin dec 20 0.1 10 1
+setplot noise2
+let in_rms_pa = 1e12*inoise_total
+echo "in_rms_pa = $&in_rms_pa"
+let known2 = 0
+let s2 = 0
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xml1.msky130_fd_pr__nfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xml2.msky130_fd_pr__nfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmn2p.msky130_fd_pr__nfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmn2n.msky130_fd_pr__nfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmk1.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmk2.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmp2p.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmp2n.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xcore.xota.xmt.msky130_fd_pr__pfet_01v8^2
+let known2 = known2 + s2
+let g = 1e12*sqrt(s2)
+echo "in_ota_pa = $&g"
+let s2 = 0
+let s2 = s2 + inoise_total.m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt^2
+let known2 = known2 + s2
+let g = 1e12*sqrt(s2)
+echo "in_vi_pa = $&g"
+let s2 = 0
+let s2 = s2 + inoise_total.m.xf.xmtp.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xmtn.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total_r.xf.xrtp.rbody^2
+let s2 = s2 + inoise_total_r.xf.xrtp.rhead^2
+let s2 = s2 + inoise_total_r.xf.xrtn.rbody^2
+let s2 = s2 + inoise_total_r.xf.xrtn.rhead^2
+let known2 = known2 + s2
+let g = 1e12*sqrt(s2)
+echo "in_tails_pa = $&g"
+let s2 = 0
+let s2 = s2 + inoise_total.m.xrmp.xmi1.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmp.xmi2.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmp.xmi3.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmp.xmi4.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmp.xmo.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmn.xmi1.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmn.xmi2.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmn.xmi3.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmn.xmi4.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total.m.xrmn.xmo.msky130_fd_pr__nfet_01v8_lvt^2
+let s2 = s2 + inoise_total_r.xrmp.xri1.rbody^2
+let s2 = s2 + inoise_total_r.xrmp.xri1.rhead^2
+let s2 = s2 + inoise_total_r.xrmp.xri2.rbody^2
+let s2 = s2 + inoise_total_r.xrmp.xri2.rhead^2
+let s2 = s2 + inoise_total_r.xrmp.xri3.rbody^2
+let s2 = s2 + inoise_total_r.xrmp.xri3.rhead^2
+let s2 = s2 + inoise_total_r.xrmp.xri4.rbody^2
+let s2 = s2 + inoise_total_r.xrmp.xri4.rhead^2
+let s2 = s2 + inoise_total_r.xrmp.xro.rbody^2
+let s2 = s2 + inoise_total_r.xrmp.xro.rhead^2
+let s2 = s2 + inoise_total_r.xrmn.xri1.rbody^2
+let s2 = s2 + inoise_total_r.xrmn.xri1.rhead^2
+let s2 = s2 + inoise_total_r.xrmn.xri2.rbody^2
+let s2 = s2 + inoise_total_r.xrmn.xri2.rhead^2
+let s2 = s2 + inoise_total_r.xrmn.xri3.rbody^2
+let s2 = s2 + inoise_total_r.xrmn.xri3.rhead^2
+let s2 = s2 + inoise_total_r.xrmn.xri4.rbody^2
+let s2 = s2 + inoise_total_r.xrmn.xri4.rhead^2
+let s2 = s2 + inoise_total_r.xrmn.xro.rbody^2
+let s2 = s2 + inoise_total_r.xrmn.xro.rhead^2
+let known2 = known2 + s2
+let g = 1e12*sqrt(s2)
+echo "in_mirrors_pa = $&g"
+* the rest (Rf, Rdeg, CMFB, OTA resistors, bias, Randles cell): the total less the groups above
+let g = 1e12*sqrt(max(inoise_total^2 - known2, 0))
+echo "in_rest_pa = $&g"
+setplot noise1
+let h = onoise_spectrum/inoise_spectrum
+let h1 = h[20]
+let f1 = frequency[20]
+echo "at_hz = $&f1"
+echo "gain_1hz_a_per_a = $&h1"
+.endc
+.end

@@ -1,0 +1,46 @@
+* ota: fully differential two-stage Miller OTA, lvt PMOS input pair, NMOS common-source output stage.
+* INP up lowers OUTN and raises OUTP (Rf runs OUTN -> INP, OUTP -> INN in frontend).
+* The common mode is set on the first stage's NMOS loads (gate VCMFB from cmfb); two PMOS
+* keep-alive units feed the first-stage nodes A1, A2, so that with the input pair cut off (inputs
+* pulled to VDDA by a saturated output, design review R2) the loads still hold A1, A2 up when the
+* CMFB turns them off and the output stage pulls the outputs back down.
+* Bias currents (VBP units, see bias): tail 4 uA, keep-alive 2 x 1 uA, output stage 2 x 3 uA.
+* Runs (benches/stability.sp, schematic, with its real loads): DC gain ~78 dB, GBW 3.2 / 2.9 / 3.6 MHz
+* at tt / slow / fast (>= 1.25 MHz, the architecture, section Stability and start-up).
+.subckt ota VDDA VSS INP INN OUTP OUTN VCMFB VBP
+* input tail: 4 PMOS units (4 uA)
+XMT CS VBP ST VDDA sky130_fd_pr__pfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32
+XRT VDDA ST VSS sky130_fd_pr__res_high_po w=4 l=308
+* input pair: lvt w=400 l=2 (20 fingers), 2 uA each: weak inversion, gm ~45 uS, 800 um^2 a device for
+* flicker (~0.55 uV/rtHz at 1 Hz differential) and Vos; body on the common source (one n-well)
+XM1 A1 INP CS CS sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=811.6 ps=811.6
+XM2 A2 INN CS CS sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=811.6 ps=811.6
+* keep-alive: one PMOS unit (1 uA) into each first-stage node
+XMK1 A1 VBP SK1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRK1 VDDA SK1 VSS sky130_fd_pr__res_high_po w=1 l=308
+XMK2 A2 VBP SK2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRK2 VDDA SK2 VSS sky130_fd_pr__res_high_po w=1 l=308
+* first-stage loads, 3 uA each (pair 2 uA + keep-alive 1 uA): nfet w=12 l=8, 6 fingers of the cmfb
+* diode's 2 um finger (ratio 3 by repeated fingers), W/L = 1.5 so Vds,sat stays well under the
+* ~0.45 V that A1, A2 sit at; 33 kOhm (0.1 V) source resistors cut their flicker reaching the input
+* (gm,eff/gm1 ~0.2); gates on VCMFB
+XML1 A1 VCMFB SL1 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRL1 SL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=102
+XML2 A2 VCMFB SL2 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRL2 SL2 VSS VSS sky130_fd_pr__res_high_po w=1 l=102
+* output stage: nfet w=30 l=1 (6 fingers) in weak inversion at 3 uA: Vds,sat ~0.06 V leaves room for
+* VCM - 0.22 V at slow (the architecture, section Levels, OTA output stage); gm2 ~70 uS
+XMN2P OUTP A1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+XMN2N OUTN A2 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+* output-stage sources: 3 PMOS units (3 uA) each
+XMP2P OUTP VBP SOP VDDA sky130_fd_pr__pfet_01v8 w=48 l=8 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+XRP2P VDDA SOP VSS sky130_fd_pr__res_high_po w=3 l=308
+XMP2N OUTN VBP SON VDDA sky130_fd_pr__pfet_01v8 w=48 l=8 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+XRP2N VDDA SON VSS sky130_fd_pr__res_high_po w=3 l=308
+* Miller compensation: MIM 37 x 37 um (2.7 pF): GBW = gm1/(2 pi Cc) ~3 MHz; nulling resistor
+* ~20 kOhm ~ 1/gm2 (w=0.5 l=31) moves the right-half-plane zero out of the CM loop's band
+XCCP ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+XRZP A1 ZP VSS sky130_fd_pr__res_high_po w=0.5 l=31
+XCCN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+XRZN A2 ZN VSS sky130_fd_pr__res_high_po w=0.5 l=31
+.ends ota
