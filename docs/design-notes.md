@@ -16,3 +16,33 @@ Each design failure met on the way, with its cause and its fix. Newest last with
 - **A stopped ring could read as a good sample.** With one ring stopped, SUM = dP alone can lie inside its
   +-50 % window, and CODE then reads full scale (16 S0) with VALID high. Fix: VALID also needs each ring's
   count to be at least SUM_NOM / 8; an Icarus case covers it.
+
+## Front end (TIA with CMFB, V-I pair, bias and VCM replica)
+
+- **A false 20 to 30 mV CMFB offset in scratch runs.** Cause: scratch decks ran without signoff's start-up
+  settings (ngbehavior=hsa), so nf and W were read differently from the sign-off runs. Fix: scratch runs use
+  signoff's own model header and start-up settings.
+- **The differential probe injected on one side only.** Cause: `alterparam a=1 b=2` on one line sets only
+  the first parameter. Fix: one alterparam a line.
+- **Measures printed nothing after a later analysis.** Cause: a .meas result lives in its own plot. Fix: echo
+  each figure right after its measure.
+- **Unit resistors scaled by width did not ratio.** Cause: res_high_po's sheet resistance depends on width
+  below 1 um (+2.6 % at w = 0.5, +7 % at w = 0.35). Fix: unit resistors are at least 1 um wide.
+- **.noise aborted.** Cause: the input current source had no AC value. Fix: `ac 1` on the input source.
+- **The stability deck lost the OTA, CMFB and V-I cells.** Cause: signoff supplies a listed cell only when the
+  deck instantiates it by name, and the deck instantiates the core's parts, not the core. Fix: the deck
+  includes those three files itself.
+- **A probe at the core's OUTP/OUTN pins missed the common-mode loop**, which closes inside the core. Fix:
+  the probes sit on the OTA's own output pins.
+- **VCM moved about 35 mV under mismatch; the output-stage margin at slow fell to 96 mV.** Cause: the first
+  replica split its current 2:1, so I*RV was the difference of two currents. Fix: 0.1 uA through the lvt
+  diode and 0.9 uA through RV and the NMOS replica.
+- **3 degrees of common-mode margin lost at fast.** Cause: the high-impedance VCM node coupled the CMFB
+  signal. Fix: 3.2 pF MIM on VCM.
+- **Only 93 mV of drain margin on the CMFB pair at fast and 1.62 V.** Cause: lvt w=20 l=2 ran too far into
+  weak inversion. Fix: w=8 l=4.
+- **V-I tail flicker 6.9 pA, above its 6 pA share.** Cause: unit w=8 l=4. Fix: unit w=16 l=8 (3.2 pA).
+- **CMFB source resistor between two failures.** 50 kOhm gave 58.7 degrees of CM margin at fast; 100 kOhm
+  left the CMFB tail at 100 mV in one mismatch sample. Fix: 75 kOhm.
+- **Gain 7.6 with Rdeg = 72 kOhm.** Cause: gm Rdeg is about 9.5, not the planned 22, at 10 uA a device.
+  Fix: Rdeg = 68 kOhm, k = 8.1 (budget moved: the architecture's Rdeg of about 76 kOhm assumed gm Rdeg = 22).
