@@ -1,0 +1,124 @@
+"""Known-answer tests of the production trim procedure (tools/trim_production.py) on simulated parts."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import trim_production as tp  # noqa: E402
+
+Part = tp.SimulatedPart
+
+
+def nearest(offset, step=2.5):
+    return int(np.argmin([abs(offset + (c - 31.5) * step) for c in range(64)]))
+
+
+def test_code_words_decode_with_sign_and_fraction():
+    assert tp.decode_code(16) == 1.0
+    assert tp.decode_code(0xFFF0) == -1.0          # -16 LSB
+    assert tp.decode_code(0x7FFF) == pytest.approx(2047.9375)
+    assert tp.decode_code(0x8000) == -2048.0
+    assert tp.decode_code(tp.encode_code(-3.6875)) == -3.6875
+    for bad in (-1, 0x10000, 1.5, "16", None, True):
+        with pytest.raises(tp.DeadChannel):
+            tp.decode_code(bad)
+
+
+def test_average_of_the_first_difference_is_the_code_in_counts():
+    dev = Part(offset_na=2.0, gain_cpn=1.0)
+    dev.force_zero_input()
+    dev.set_trim(40)                  # gain (2 + 8.5 x 2.5) = 23.25 counts
+    assert tp.average_code(dev, 64) == pytest.approx(23.25, abs=0.1)
+    dev.set_trim(23)                  # 2 - 8.5 x 2.5 = -19.25 counts
+    assert tp.average_code(dev, 64) == pytest.approx(-19.25, abs=0.1)
+
+
+@pytest.mark.parametrize("offset,code", [(4.9, 30), (-4.9, 33), (0.3, 31), (-0.3, 32), (30.2, 19),
+                                         (-30.2, 44)])
+def test_known_answers(offset, code):
+    # code = nearest of 31.5 - offset / 2.5: 29.54 -> 30, 33.46 -> 33, 31.38 -> 31, 31.62 -> 32,
+    # 19.42 -> 19, 43.58 -> 44
+    assert nearest(offset) == code
+    dev = Part(offset)
+    got, res, res_na, seen = tp.trim_part(dev)
+    assert got == code
+    assert res == pytest.approx(offset + (code - 31.5) * 2.5, abs=0.1)
+    assert abs(res) <= 1.25 + 0.1
+    assert dev.trim == code or dev.pending[-1][1] == code      # the part is left at the found code
+    assert len(seen) <= 7
+
+
+def test_a_gain_off_nominal_moves_the_residual_not_the_code():
+    # gain 0.8 count/nA (20 % low): the same code as at G0; the residual in counts shrinks by 0.8, and
+    # read through G0 it is 0.8 x 1.15 = 0.92 nA, not the part's 1.15 nA
+    got, res, res_na, _ = tp.trim_part(Part(4.9, gain_cpn=0.8))
+    assert got == 30
+    assert res == pytest.approx(0.8 * 1.15, abs=0.1)
+    assert res_na == pytest.approx(res)
+    got, res, _, _ = tp.trim_part(Part(-4.9, gain_cpn=1.2))
+    assert got == 33
+    assert res == pytest.approx(1.2 * -1.15, abs=0.1)
+
+
+def test_range_ends():
+    got, res, _, _ = tp.trim_part(Part(100.0))       # beyond +78.75 nA: pinned at code 0
+    assert got == 0 and res > 0
+    got, res, _, _ = tp.trim_part(Part(-100.0))
+    assert got == 63 and res < 0
+
+
+def test_samples_in_flight_after_a_trim_write_are_dropped():
+    # the part applies a trim write two samples late; the dropped samples cover it
+    got, _, _, _ = tp.trim_part(Part(-4.9, lag=2))
+    assert got == 33
+
+
+def test_a_few_invalid_samples_are_refused_not_averaged():
+    # every 10th sample has VALID low (its CODE would still read a value): refused, trim unchanged
+    got, res, _, _ = tp.trim_part(Part(4.9, bad_every=10))
+    assert got == 30 and res == pytest.approx(1.15, abs=0.1)
+
+
+@pytest.mark.parametrize("dead", ["ring", "iref", "valid_stuck"])
+def test_dead_channel_fails(dead):
+    with pytest.raises(tp.DeadChannel):
+        tp.trim_part(Part(4.9, dead=dead))
+
+
+@pytest.mark.parametrize("dead", ["ring", "iref", "valid_stuck"])
+def test_command_exits_non_zero_on_a_dead_channel(dead, capsys):
+    assert tp.main(["--simulate", "4.9", "--dead", dead]) == 3
+    assert "dead channel" in capsys.readouterr().err
+
+
+def test_command_prints_the_code():
+    assert tp.main(["--simulate", "-4.9", "--gain", "1.1"]) == 0
+
+
+class Garbled(Part):
+    def __init__(self, what):
+        super().__init__(0.0)
+        self.what = what
+
+    def read_samples(self, n):
+        s = super().read_samples(n)
+        if self.what == "short":
+            return s[:-1]
+        if self.what == "none":
+            return None
+        if self.what == "tuple":
+            return [x[:2] for x in s]
+        if self.what == "word":
+            return [(x[0] + 0x10000, x[1], x[2]) for x in s]
+        if self.what == "valid":
+            return [(x[0], x[1], 7) for x in s]
+        raise AssertionError
+
+
+@pytest.mark.parametrize("what", ["short", "none", "tuple", "word", "valid"])
+def test_garbled_reads_fail(what):
+    with pytest.raises(tp.DeadChannel):
+        tp.trim_part(Garbled(what))
