@@ -46,3 +46,24 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   left the CMFB tail at 100 mV in one mismatch sample. Fix: 75 kOhm.
 - **Gain 7.6 with Rdeg = 72 kOhm.** Cause: gm Rdeg is about 9.5, not the planned 22, at 10 uA a device.
   Fix: Rdeg = 68 kOhm, k = 8.1 (budget moved: the architecture's Rdeg of about 76 kOhm assumed gm Rdeg = 22).
+
+## Trim DAC, trim bench and production procedure
+
+- **Bit weights not binary (1, 2, 5.05, 7.8 units)** with 1.5/8 unit fingers. Cause: the kit picks a model bin
+  by total width, so the bits fell into different bins. Fix: a 7/5 unit in the widest bin, L inside the
+  bin's 4 to 8 um, every bit made of repeated unit fingers.
+- **Source headroom squeezed by standard-Vt switches**, which put the unit sources near 1.1 V at tt. Fix: lvt
+  steering pairs (0.5 to 0.8 V).
+- **The trim code had no effect in the bench.** Cause: an `alter` placed before `reset` is undone by the
+  reset. Fix: alter after reset.
+- **A dead DAC read as a pass (cover 0, step 0).** Fix: cover raises when off(63) <= off(0), and the step
+  calculation raises when the bit weights do not add up to a positive range.
+- **118 s a sample.** Cause: 26 us transients a level. Fix: the rings run at their steady period right after
+  the kick, so 12 us levels (21 us at +-600 nA) suffice; the typical corner reuses the search's levels.
+  45 to 61 s a sample.
+- **A relative SIGNOFF_DIR broke the deck path.** Fix: made absolute.
+- **Scratch runs drew other mismatch than signoff's runs.** Cause: signoff sets ngbehavior=hsa through its
+  start-up file; plain ngspice draws a different sample from the same deck. Fix: scratch draw checks use that
+  start-up file. The same seed and netlist give the same draw at another .temp or supply and across reset.
+- **Changing temperature inside one run (`option temp` and reset) did not give the 27 C currents.** Fix: the
+  bench starts a fresh run for each condition, with the same header and seed (same draw).
