@@ -16,6 +16,7 @@
 .include cells/cco.spice
 
 .param iin=0 it=10.6u k=8
+.csparam vthc={vdd/2}
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 10
 VBR vbr 0 {vdd}
@@ -33,33 +34,11 @@ CLN ringn 0 10f
 .control
 set num_threads=1
 save v(ringp) v(ringn)
-let vth = 0.5*vdd
-* ---- slope from +-20 nA, a short window (30 us settle, then ~100 us) ----
-let dfs = vector(2)
-let lv = vector(2)
-let lv[0] = 20e-9
-let lv[1] = -20e-9
+* every vector that outlives one tran is made here, before the first analysis, in the const plot
+let vth = vthc
 let nok = 0
-let j = 0
-while j < 2
-  alterparam iin = $&lv[j]
-  reset
-  tran 2n 140u 0
-  meas tran tp1 when v(ringp)=$&vth rise=20
-  meas tran tp2 when v(ringp)=$&vth rise=90
-  meas tran tn1 when v(ringn)=$&vth rise=20
-  meas tran tn2 when v(ringn)=$&vth rise=90
-  if (tp2 > tp1) & (tn2 > tn1)
-    let dfs[j] = 70/(tp2-tp1) - 70/(tn2-tn1)
-    let nok = nok + 1
-  end
-  destroy all
-  let j = j + 1
-end
-let slope = (dfs[0] - dfs[1]) / 40e-9
-echo slope_hz_per_na = $&slope
-* f at zero input is printed from the first small level's run below
-* ---- six small inputs, each over >= 1.2 expected beat periods after 30 us ----
+let slope = 0
+let trk = 1e3
 let lv6 = vector(6)
 let lv6[0] = 0.5e-9
 let lv6[1] = -0.5e-9
@@ -67,45 +46,77 @@ let lv6[2] = 1e-9
 let lv6[3] = -1e-9
 let lv6[4] = 2e-9
 let lv6[5] = -2e-9
-let ratio = vector(6)
-let trk = 1e3
+* ---- slope from +-20 nA: 30 us to settle, then 70 periods ----
+let dfs = vector(2)
+let lv = vector(2)
+let lv[0] = 20e-9
+let lv[1] = -20e-9
+let j = 0
+while j < 2
+  let iinv = lv[j]
+  alterparam iin = $&iinv
+  reset
+  tran 10n 160u 0
+  * a measure that fails leaves these guard values, which fail the checks below
+  let tp1 = 0
+  let tp2 = 0
+  let tn1 = 0
+  let tn2 = 0
+  meas tran tp1 when v(ringp)=$&vth rise=1 from=30u
+  meas tran tp2 when v(ringp)=$&vth rise=71 from=30u
+  meas tran tn1 when v(ringn)=$&vth rise=1 from=30u
+  meas tran tn2 when v(ringn)=$&vth rise=71 from=30u
+  let dfs[j] = 70/(tp2-tp1) - 70/(tn2-tn1)
+  if (tp2 > tp1) & (tn2 > tn1)
+    let nok = nok + 1
+  end
+  let j = j + 1
+end
+let slope = (dfs[0] - dfs[1]) / 40
+echo slope_hz_per_na = $&slope
+* ---- six small inputs, each over at least 1.2 expected beat periods, after 30 us ----
 let j = 0
 while j < 6
   let iinv = lv6[j]
   alterparam iin = $&iinv
   reset
+  let tstop = 40e-6 + 1.2 / abs(slope * iinv * 1e9)
+  * vectors made before tran are lost with its plot: keep the stop time in a variable
+  set tstopv = "$&tstop"
+  tran 10n $tstopv 0
+  let iinv = lv6[j]
   let dfe = slope * iinv * 1e9
   let tw = 1.2 / abs(dfe)
-  let tstop = 30e-6 + tw + 5e-6
-  tran 2n $&tstop 0
-  let t0 = 30e-6
-  let t1 = 30e-6 + tw
-  meas tran p0 when v(ringp)=$&vth rise=1 from=$&t0
-  meas tran n0 when v(ringn)=$&vth rise=1 from=$&t0
-  meas tran pc trig at=$&t0 targ v(ringp) val=$&vth rise=1
-  * count whole periods in the window: ring P then ring N
-  let fpe = 1/(2 * pc + 1e-12)
-  let np = floor(tw * 0.9 / 1.45e-6)
-  meas tran p1 when v(ringp)=$&vth rise=$&np from=$&t0
-  meas tran n1 when v(ringn)=$&vth rise=$&np from=$&t0
+  * count ring P's periods over 10 periods to size the window in whole periods
+  meas tran c0 when v(ringp)=$&vth rise=1 from=30u
+  meas tran c1 when v(ringp)=$&vth rise=11 from=30u
+  let np = floor(tw / ((c1 - c0) / 10)) - 1
+  let p0 = 0
+  let p1 = 0
+  let n0 = 0
+  let n1 = 0
+  meas tran p0 when v(ringp)=$&vth rise=1 from=30u
+  meas tran p1 when v(ringp)=$&vth rise=$&np from=30u
+  meas tran n0 when v(ringn)=$&vth rise=1 from=30u
+  meas tran n1 when v(ringn)=$&vth rise=$&np from=30u
   let fp = (np - 1) / (p1 - p0)
   let fn = (np - 1) / (n1 - n0)
   let dfm = fp - fn
-  let ratio[j] = dfm / dfe
-  echo level iin_na = $&lv6[j] fp_hz = $&fp fn_hz = $&fn df_meas_hz = $&dfm df_exp_hz = $&dfe ratio = $&ratio[j]
-  if ratio[j] < trk
-    let trk = ratio[j]
+  let rt = dfm / dfe
+  let iinna = iinv * 1e9
+  echo level: iin $&iinna nA, fP $&fp Hz, fN $&fn Hz, measured $&dfm Hz, expected $&dfe Hz, ratio $&rt
+  if (p1 > p0) & (n1 > n0) & (np > 100)
+    let nok = nok + 1
   end
-  let nok = nok + 1
-  destroy all
+  if rt < trk
+    let trk = rt
+  end
   let j = j + 1
 end
 if nok = 8
-  echo lock.track_min = $&trk
-  print trk
   echo track_min = $&trk
 else
-  echo lock: a measure failed, no figure
+  echo lock: a measure did not run, no figure
 end
 .endc
 .end

@@ -1,27 +1,32 @@
 * ring: one current-controlled ring oscillator of the pseudo-differential CCO.
 *
 * ICTRL (the V-I drain plus the trim DAC's share) enters the 4:1 ring_mirror; its output IR = ICTRL/4
-* (about 2.65 uA idle, 2.5..4 uA over the input range) is the diode current of a PMOS mirror of identical
-* units (MPD1..4, a unit carries IR/4). From that mirror:
+* (about 2.65 uA idle, 1.4..4 uA over the input range) is the diode current of a PMOS mirror of identical
+* units (four units in the diode, a unit carries IR/4). From that mirror:
 *   - every ring stage is starved on both sides by 2 units (IS = IR/2): a PMOS unit pair on top and an
 *     NMOS unit pair below, whose gate NB comes from a 1-unit PMOS copy into a 1-unit NMOS diode;
 *   - a starved first buffer (1 unit each side) squares the slow ring edges with its crowbar current
 *     capped at IR/4, then two plain inverters give a rail-to-rail OUT for a digital input (~10 fF + wire).
 * Frequency: each edge charges C to about VDDA/2 at IS, so f = IS / (N C VDDA) with N = 3, i.e.
 * f = IR / (2 N C VDDA): Kcco ~ 0.27 MHz/uA needs C ~ 0.33 pF a stage at 1.8 V (MIM plus devices).
+* Noise: the starving currents set the frequency as directly as the ring_mirror does. This first cut has
+* undegenerated units (pfet w=4 l=8, nfet w=2 l=8); scratch .noise of the starving pairs (0.1..10 Hz, IR 2.65
+* uA) gives relative noise of about 5e-5 (top) and 1.5e-4 (bottom), several times the ring_mirror's 1.4e-5:
+* an open item (see the design notes). Degenerated long-L units do not fit the four-device stack at 1.62 V.
 * Supply current of one ring: IR (mirror diode) + IR/4 (NB branch) + IS (ring, one edge at a time)
-* + <= IR/4 (first-buffer crowbar), about 1.9 IR = 5 uA idle; two rings ~10 uA (architecture, Power).
+* + <= IR/4 (first-buffer crowbar), about 2 IR = 5.5 uA idle; two rings ~11 uA (budget 10, see report).
 .subckt ring VDDA VSS ICTRL OUT
 * 4:1 NMOS divider from the V-I drain (cells/ring_mirror.spice)
 XMIR VDDA VSS ICTRL PB ring_mirror
-* PMOS mirror diode, 4 units (unit: pfet_01v8 W=4 L=8, 32 um^2; long L for output resistance and low
-* flicker, weak/moderate inversion at 0.66 uA keeps Vsg ~0.6 V so the ring_mirror output stays saturated)
+* PMOS unit: pfet_01v8 W=4 L=8 (32 um^2; long L for output resistance and lower flicker; at 0.66 uA
+* its Vsg leaves PB, the ring_mirror output's drain, about 0.3 V at slow and 0.7 V at tt).
+* PMOS mirror diode: 4 units.
 XMPD1 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD2 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD3 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD4 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NB branch: one PMOS unit (IR/4) into one NMOS diode unit (nfet_01v8 W=2 L=8, same unit as the starving
-* NMOS below; long L for matching and output resistance)
+* NB branch: one PMOS unit (IR/4) into one NMOS diode unit. NMOS unit: nfet_01v8 W=2 L=8 (long L for
+* matching and output resistance; the same unit below every stage and in the first buffer).
 XMPB NBD PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- stage 1: N3 -> N1 ----
