@@ -67,3 +67,39 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   start-up file. The same seed and netlist give the same draw at another .temp or supply and across reset.
 - **Changing temperature inside one run (`option temp` and reset) did not give the 27 C currents.** Fix: the
   bench starts a fresh run for each condition, with the same header and seed (same draw).
+
+## CCO (ring mirror, rings) and the channel benches
+
+- **Ring mirror matched at 1.0 to 1.4 % sigma.** Cause: a small lvt unit with no degeneration (small area,
+  high gm/I). Fix: a W=80 (16 fingers) L=8 lvt unit with an 18 kOhm source resistor a unit: 0.165 %.
+- **V(ICTRL) 0.66 V at 15.4 uA, tt**, above what the V-I drain allows (design review R1). Cause: standard
+  nfet in the ring mirror. Fix: nfet_01v8_lvt.
+- **f0 1.0 MHz and Kcco 0.41 MHz/uA in the first ring.** Cause: 11 x 11 um stage caps. Fix: 13 x 13 um:
+  0.713 MHz, 0.29 MHz/uA.
+- **Degenerated long starving units stopped the ring.** Both starving devices sat in triode at the midpoint,
+  so the stage gain fell below 2. Reverted.
+- **Lighter degeneration, lvt switches and 3x bottom starving** made the ring run at tt but not at fast, with
+  Kcco 17 % nonlinear and 7.6 uA a ring. Reverted.
+- **Ring test decks started with `uic` did not always start.** Fix: the operating point plus .ic on two
+  stage nodes.
+- **Control vectors lost between runs.** Cause: vectors made after a tran vanish with its plot. Fix: made
+  before the first analysis; the stop time passed in a string variable.
+- **{vdd} cannot be read in a control section.** Fix: .csparam.
+- **`>` inside `let` is read as output redirection.** Fix: `gt`.
+- **The lock bench took about 1 M points.** Cause: a 2 ns maximum step over 2 ms windows. Fix: 10 ns (about
+  7 minutes a corner).
+- **A vector named `s0` collided with the SUM bit-0 node** and gave a divide error. Fix: renamed `s0val`.
+- **The channel's second level could not start from its own operating point.** Cause: Icarus's engine runs
+  once per ngspice process: after `reset`, or with a second d_cosim instance, ngspice reports "This VVP
+  simulation has already run and can not be reused". Fix: one transient, with the input stepped from
+  +600 to -600 nA after the +600 nA counts are latched; the step's settling falls in the discarded sample.
+  The architecture's "each from its own operating point" holds for the first level only (listed).
+- **The channel deck ran 28 minutes at tt** (792,634 accepted points in 1690 s: about 470 points a second,
+  design review R12), far over the 8 minutes the architecture planned. See the CI-time entry below.
+- **Ring offset drift and ring noise (open).** The ring copies its current into the starving devices with
+  small undegenerated weak-inversion units (pfet w=4 l=8, nfet w=2 l=8). They mismatch ring P against ring N
+  by about 3 %, and that mismatch moves with temperature (dI/I = dVt/(n UT)): after the trim at 27 C and
+  1.8 V, the trim bench at slow (-40 C, 1.62 V) read offsets of -14.8 to +34.0 nA over 10 samples (6
+  outside +-8 nA). With mismatch switched off in the ring and its mirror only, the drift went from +20.7 to
+  -0.4 counts (sample 3). The same copies' flicker noise is estimated by hand at about 75 pA rms at the
+  input, which the noise bench (output after the ring mirrors) does not see.
