@@ -3,8 +3,8 @@
 * Sensor: input current source across the Randles cell (Rs 1k + (Rct 10M || Cdl 100n)) between INP and
 * INN; positive Iin flows out of the sensor into INP. IREF 1 uA from a bench rail with 1 GOhm across the
 * source; TRIM at 32 (mid-scale) through 10 kOhm; VDDA from {vdd} through 1 Ohm.
-* CLK: 1 kHz, 10 ns edges, through 1 kOhm into the logic's input bridge (2 fF estimated pin load); first
-* rising edge at 20 us (edge n at 0.02 + (n-1) ms). RST_N: low until 5 us, 10 ns edge, through 1 kOhm.
+* CLK: 1 kHz, 10 ns edges, through 1 kOhm into the logic's input bridge (2 fF estimated pin load); rising
+* edges e1..e5 at 0.02, 1.02, 2.02, 3.02, 4.02 ms. RST_N: low until 5 us, 10 ns edge, through 1 kOhm.
 * Logic: rtl/rovcco_cosim.sv compiled by `make rtl` to build/rtl/rovcco_cosim.vvp; inputs {CLK RST_N RINGP
 * RINGN} through adc_bridge at one threshold VDDA/2; outputs {VALID SUM[14:0] CODE[15:0]} through dac_bridge
 * (0/1 V) to nodes this deck reads. Latency (the wrapper's header): the outputs after CLK edge n hold the
@@ -12,12 +12,16 @@
 * One transient, two levels. Icarus's engine runs once per ngspice process ("This VVP simulation has
 * already run and can not be reused" after reset, and a second d_cosim instance fails the same way), so
 * the second level cannot come from a reset and a new operating point:
-*   +600 nA from the operating point: edge 4 (3.02 ms) gives the discarded sample (counts 1.02..2.02 ms),
-*     edge 5 (4.02 ms) the measured one (counts 2.02..3.02 ms); the counters cross the 14-bit wrap
-*     during this level (ring P near 1.4 ms, ring N near 3.9 ms; R9).
-*   the input then steps to -600 nA at 3.03 ms (10 us ramp), after the measured counts were latched;
-*     edge 7 (6.02 ms) gives the discarded sample (counts 3.02..4.02 ms, the step and its settling) and
-*     edge 8 (7.02 ms) the measured one (counts 4.02..5.02 ms).
+*   +600 nA from the operating point: the counts e1..e2 (0.02..1.02 ms) are the discarded sample (read
+*     after e4), the counts e2..e3 (1.02..2.02 ms) the measured one (read after e5). The counters cross the
+*     14-bit wrap during this level (R9).
+*   the input then steps to -600 nA at 2.03 ms (10 us ramp), after e3 latched the measured counts; the
+*     counts e3..e4 (2.02..3.02 ms: the step and its settling) are the discarded sample, e4..e5
+*     (3.02..4.02 ms) the measured one.
+*   Two more CLK edges, e6 at 4.03 ms and e7 at 4.04 ms, only move the counts latched at e5 out through
+*     the sampler and the output register (discarded read after e6, measured read after e7); no sample
+*     that they bound is read. Every sample that is read spans 1 ms between 1 kHz edges. This cuts 3 ms
+*     of transient (design review R12: the deck runs about 470 time points a second).
 * Each level checks the TIA output common mode (within 0.1 V of VCM), the ring sum from ring periods
 * (within +-50 % of 1.44 MHz) over its measured window, VALID at both its samples, and that every measure
 * ran; otherwise no figure.
@@ -45,7 +49,7 @@
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
 * sensor
-IIN inn inp pwl(0 600n 3.03m 600n 3.04m -600n)
+IIN inn inp pwl(0 600n 2.03m 600n 2.04m -600n)
 RS inp nrs 1k
 RCT nrs inn 10meg
 CDL nrs inn 100n
@@ -66,7 +70,10 @@ XDUT vdda 0 inp inn iref trim0 trim1 trim2 trim3 trim4 trim5 ringp ringn rovcco
 CLP ringp 0 10f
 CLN ringn 0 10f
 * clock and reset from bench sources through 1 kOhm, with real edges (2 fF estimated pin load)
-VCLKS clks 0 pulse(0 {vdd} 20u 10n 10n 0.49999m 1m)
+VCLKS clks 0 pwl(0 0 20u 0 20.01u {vdd} 0.52m {vdd} 0.52001m 0 1.02m 0 1.02001m {vdd} 1.52m {vdd}
++ 1.52001m 0 2.02m 0 2.02001m {vdd} 2.52m {vdd} 2.52001m 0 3.02m 0 3.02001m {vdd} 3.52m {vdd} 3.52001m 0
++ 4.02m 0 4.02001m {vdd} 4.025m {vdd} 4.02501m 0 4.03m 0 4.03001m {vdd} 4.035m {vdd} 4.03501m 0
++ 4.04m 0 4.04001m {vdd} 4.045m {vdd} 4.04501m 0)
 RCLK clks clk 1k
 CCLK clk 0 2f
 VRSTS rsts 0 pwl(0 0 5u 0 5.01u {vdd})
@@ -96,7 +103,7 @@ save v(ringp) v(ringn) v(xdut.outp) v(xdut.outn) v(xdut.vcm) v(valid)
 + v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 let vth = vthc
 let s0val = s0c
-tran 20n 7.04m 0
+tran 20n 4.047m 0
 let nok = 0
 let codes = vector(2)
 let xr = vector(2)
@@ -105,14 +112,14 @@ let lv[0] = 600
 let lv[1] = -600
 * per level: start of the measured window (ms), time of the discarded and of the measured read (ms)
 let tw0 = vector(2)
-let tw0[0] = 2.02e-3
-let tw0[1] = 4.02e-3
+let tw0[0] = 1.02e-3
+let tw0[1] = 3.02e-3
 let trd = vector(2)
-let trd[0] = 3.03e-3
-let trd[1] = 6.03e-3
+let trd[0] = 3.024e-3
+let trd[1] = 4.034e-3
 let trm = vector(2)
-let trm[0] = 4.03e-3
-let trm[1] = 7.03e-3
+let trm[0] = 4.024e-3
+let trm[1] = 4.044e-3
 let j = 0
 while j < 2
   let ta = tw0[j]

@@ -61,8 +61,8 @@ def test_rising_crossings_of_a_flat_line_give_no_frequency():
 
 def test_ratio_code_known_answer_and_sign():
     # S0 (fP - fN) / (fP + fN) = 1400 x 0.05 / 1.45
-    assert m.ratio_code(0.75e6, 0.70e6) == pytest.approx(48.27586, rel=1e-5)
-    assert m.ratio_code(0.70e6, 0.75e6) == pytest.approx(-48.27586, rel=1e-5)
+    assert m.ratio_code(0.75e6, 0.70e6, s0=1400.0) == pytest.approx(48.27586, rel=1e-5)
+    assert m.ratio_code(0.70e6, 0.75e6, s0=1400.0) == pytest.approx(-48.27586, rel=1e-5)
     assert m.ratio_code(0.72e6, 0.72e6) == 0.0
 
 
@@ -318,3 +318,17 @@ def test_search_fails_on_a_missing_iref():
 def test_search_refuses_a_non_number():
     with pytest.raises(MeasureError):
         m.search_code(lambda c: float("nan"))
+
+
+def test_rtl_parameter_reads_the_logic_and_fails_on_a_garbled_source(tmp_path):
+    # the tools take S0 and SUM_NOM from the logic's source, so the two cannot drift apart
+    assert m.S0 == m.rtl_parameter("S0") and 500 < m.S0 < 5000
+    assert m.SUM_NOM == m.rtl_parameter("SUM_NOM")
+    src = tmp_path / "dig.sv"
+    src.write_text("module x #(parameter int S0 = 1300, parameter int SUM_NOM = 1440) ();\nendmodule\n")
+    assert m.rtl_parameter("S0", src) == 1300.0
+    src.write_text("module x #(parameter int S_0 = 1300) ();\nendmodule\n")
+    with pytest.raises(m.MeasureError):
+        m.rtl_parameter("S0", src)
+    with pytest.raises(FileNotFoundError):
+        m.rtl_parameter("S0", tmp_path / "missing.sv")

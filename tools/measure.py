@@ -10,19 +10,33 @@ channel reads at zero input, i.e. code(0) / gain.
 """
 
 import math
+import pathlib
+import re
 
 import numpy as np
 
-S0 = 1400.0          # ratio scale of the RTL (rtl/rovcco_dig.sv): counts per unit of (dP - dN) / SUM
-FS_HZ = 1000.0       # sample rate: SUM is (fP + fN) / FS_HZ counts
-SUM_NOM = 1440.0     # design value of SUM (both rings near 0.72 MHz)
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made, or whose input is outside its sanity window."""
+
+
+def rtl_parameter(name, path=pathlib.Path(__file__).resolve().parents[1] / "rtl" / "rovcco_dig.sv"):
+    """An integer parameter of the logic, read from its source, so that the tools and the RTL cannot drift."""
+    text = pathlib.Path(path).read_text()
+    m = re.search(r"parameter\s+int\s+" + re.escape(name) + r"\s*=\s*(\d+)", text)
+    if not m:
+        raise MeasureError(f"parameter {name} not found in {path}")
+    return float(m.group(1))
+
+
+S0 = rtl_parameter("S0")            # ratio scale of the RTL: counts per unit of (dP - dN) / SUM
+FS_HZ = 1000.0                      # sample rate: SUM is (fP + fN) / FS_HZ counts
+SUM_NOM = rtl_parameter("SUM_NOM")  # design value of SUM (both rings near 0.72 MHz)
 SUM_WINDOW = 0.5     # VALID needs SUM within +-50 % of SUM_NOM (the architecture, section Gain)
 TRIM_BITS = 6
 TRIM_CODES = 1 << TRIM_BITS
 
 
-class MeasureError(ValueError):
-    """A measurement that cannot be made, or whose input is outside its sanity window."""
 
 
 def _finite_array(x, name, ndim=1):

@@ -1,0 +1,106 @@
+# rovcco: a trimmed current-to-digital channel for amperometric sensors (SKY130)
+
+rovcco is an analog/mixed-signal IP block for a SKY130 microcontroller. It reads the current of an
+amperometric electrochemical sensor: +-600 nA full scale over a 0.1 to 10 Hz band. The offset is trimmed
+once, at 27 C, and must then stay within +-8 nA. The supply is 1.62 to 1.98 V and the range -40 to 85 C.
+
+The signal path has five parts:
+- a fully differential transimpedance amplifier with common-mode feedback;
+- a resistor-degenerated V-I stage;
+- two current-starved ring oscillators, which form a pseudo-differential CCO;
+- a 6-bit current trim DAC;
+- a SystemVerilog Gray-count first difference. It turns the two rings' counts into the ratio code
+  CODE = S0 (dP - dN)/(dP + dN).
+
+Every current that reaches the rings is set by a ratio from one reference current (IREF), and the code is a
+ratio of the two rings. The gain therefore rests on poly-resistor and device ratios, not on absolute values.
+
+The architecture comes from the CCO-based readout front-end for neurochemical sensing (DORSI, 65 nm CMOS).
+This design, its circuits and its sizes are the project's own.
+
+**Status: first cut, schematic only.** The whole channel converts current to codes at every corner.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`. Nothing is drawn or
+extracted yet.
+
+## Block diagram
+
+```
+  sensor: Iin || Randles cell (Rs 1k + (Rct 10M || Cdl 100n))        IREF 1 uA        TRIM[5:0]
+        |INP                                 |INN                        |                  |
+  +-----v-------------------------------------v-----+              +-----v------+     +-----v--------+
+  | TIA (ota + cmfb): FD two-stage Miller OTA,       |              | bias       |     | trim_dac     |
+  |  lvt PMOS input pair, Rf 330k || Cf 50f          |              | IREF diode,|     | 6 bit, offset|
+  |  OUTN->INP, OUTP->INN; CMFB by resistive average |<-- VCM ------| VBP units, |     | binary, 18.6 |
+  |  OUTP = VCM + Rf Iin, OUTN = VCM - Rf Iin        |              | VCM replica|     | nA units     |
+  +-----+-------------------------------------+-----+              +------------+     +--+--------+--+
+        | V-I (vi_pair): lvt PMOS pair, Rdeg 68k between sources, 10 uA degenerated tails  |        |
+        | OUTN-gated device -> ICP = IT + k Iin, ICN = IT - k Iin (k ~ 8.1) --------------+--------+
+  +-----v---------------------+          +--------v------------------+
+  | ring P: 4:1 lvt mirror,   |          | ring N: the same          |   each ring on its own RC-filtered
+  | 3 current-starved stages, |          |                           |   supply: cco
+  | buffers                   |          |                           |
+  +-----+---------------------+          +--------+------------------+
+        | RINGP (rail to rail)                    | RINGN
+  +-----v-----------------------------------------v------------------+
+  | rovcco_dig (SystemVerilog): two 14-bit Gray counters (reset to    |  CLK 1 kHz, RST_N
+  | 16384 - 1500), 2-flop samplers on CLK, Gray -> binary, first      |  CODE[15:0]: S0 (dP - dN)/SUM,
+  | difference per ring mod 2^14, SUM = dP + dN, ratio code, VALID    |  4 fractional bits; SUM[14:0]; VALID
+  +------------------------------------------------------------------+
+```
+
+Signs: positive Iin flows out of the sensor into INP. It lowers OUTN and raises ICP, RINGP's frequency and
+CODE. A higher TRIM code raises CODE.
+
+## Results
+
+Only what `signoff` prints on its last line counts as sign-off, and only **SIGNOFF PASS** is signed off.
+Until every row below is met and every part is built, the verdict is SIGNOFF OPEN at best.
+
+Every figure in this table comes from the schematic: the hand-written netlists, simulated in ngspice 45 with
+SKY130's models, junction areas and estimated wire loads. None comes from an extracted layout or from the
+model. "Run" names the bench, in `signoff/rovcco.toml`. The figures are the nominal runs at each corner,
+from the run given in the last column. The trim rows are the worst of 10 mismatch samples.
+
+RESULTS_TABLE
+
+The corners are:
+- tt: tt, 1.8 V, 27 C.
+- slow: ss, 1.62 V, -40 C, high R and C.
+- fast: ff, 1.98 V, 85 C, low R and C.
+
+The rows `levels` (design review R1) and `ring_lock` (second review, case 1) are the project's own.
+
+## Commands
+
+Both commands do all of the set-up on a fresh machine of the chip kind. The machine's image must have the
+kit in `$PDK_ROOT`, plus ngspice, Icarus Verilog and `signoff`. `tools/setup.sh` installs what is missing
+from Debian's packages and PyPI.
+
+- `make channel`: the main job. It runs the whole channel at the typical corner (transistors plus the logic by
+  d_cosim) at +600 and -600 nA, and prints its codes, SUM, VALID and gain.
+- `make test`: the tests, which `.ci/run` calls. It runs:
+  - the unit tests (pytest);
+  - `signoff run` on each configuration in `signoff/`;
+  - a print of `signoff/pending`.
+
+`signoff` is a tool the project needs but does not contain: the machine's tested sign-off command (see
+`signoff help`). The project writes no runner, parser or judge for what it checks. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+## What is where
+
+| path | what |
+|---|---|
+| cells/ | one block a file, hand-written SPICE: ota, cmfb, vi_pair, core (the drawn core to be: those three), frontend, bias, trim_dac, ring_mirror, ring, cco, rovcco (the analog top) |
+| rtl/ | rovcco_dig (the logic), rovcco_gray_counter, rovcco_cosim (the d_cosim wrapper) |
+| benches/ | ngspice decks: channel, inl, noise, stability, power, startup, levels, lock |
+| tools/ | measure.py (measurement code), trim_bench.py (the trim bench), trim_production.py (the production trim procedure), setup.sh |
+| tests/ | pytest tests of the measurement code, the production procedure and the logic (tests/rtl: Icarus cases); tests/faults: the planted faults; tests/cases: inputs the project writes |
+| signoff/ | rovcco.toml (the configuration), rovcco.limits.toml (the locked limits, an unchanged copy), pending |
+| docs/ | design-notes.md (design failures, their causes and fixes), review.md (the design review table) |
+| doc/ | design_review.rst (cases of the second review of the plan) |
+
+## CI time
+
+CI_TIME
