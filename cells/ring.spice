@@ -1,70 +1,68 @@
-* ring: one current-controlled ring oscillator of the pseudo-differential CCO.
+* ring: one current-fed ring oscillator of the pseudo-differential CCO, with its level-shifting buffer.
 *
 * ICTRL (the V-I drain plus the trim DAC's share) enters the 4:1 ring_mirror; its output IR = ICTRL/4
-* (about 2.65 uA idle, 1.4..4 uA over the input range) is the diode current of a PMOS mirror of identical
-* units (four units in the diode, a unit carries IR/4). From that mirror:
-*   - every ring stage is starved on both sides by 2 units (IS = IR/2): a PMOS unit pair on top and an
-*     NMOS unit pair below, whose gate NB comes from a 1-unit PMOS copy into a 1-unit NMOS diode;
-*   - a starved first buffer (1 unit each side) squares the slow ring edges with its crowbar current
-*     capped at IR/4, then two plain inverters give a rail-to-rail OUT for a digital input (~10 fF + wire).
-* Frequency: each edge charges C to about VDDA/2 at IS, so f = IS / (N C VDDA) with N = 3, i.e.
-* f = IR / (2 N C VDDA): Kcco ~ 0.27 MHz/uA needs C ~ 0.33 pF a stage at 1.8 V (MIM plus devices).
-* Noise: the starving currents set the frequency as directly as the ring_mirror does. This first cut has
-* undegenerated units (pfet w=4 l=8, nfet w=2 l=8); scratch .noise of the starving pairs (0.1..10 Hz, IR 2.65
-* uA) gives relative noise of about 5e-5 (top) and 1.5e-4 (bottom), several times the ring_mirror's 1.4e-5:
-* an open item (see the design notes). Degenerated long-L units do not fit the four-device stack at 1.62 V.
-* Supply current of one ring: IR (mirror diode) + IR/4 (NB branch) + IS (ring, one edge at a time)
-* + <= IR/4 (first-buffer crowbar), about 2 IR = 5.5 uA idle; two rings ~11 uA (budget 10, see report).
+* (about 2.65 uA idle, 1.4..4 uA over the input range) sinks the ring's whole current from a virtual
+* ground rail VG. There is no current copy inside the ring: the ring_mirror (degenerated, 640 um^2 units,
+* 0.165 % pair sigma) is the only device that sets the current. The three inverters sit between VDDA and
+* VG; VG settles where the ring's mean current equals IR, so each period moves the charge
+* N C (VDDA - VG) through the ring:  f = IR / (N C Vsw),  Vsw = VDDA - V(VG), N = 3.
+* Vsw is set by the inverter devices' thresholds (about 1.0 V at tt, 1.1 V at slow, 0.9 V at fast; it does
+* not follow VDDA), and both rings share it and C, so the logic's ratio (dP - dN)/(dP + dN) divides out its
+* spread with corner, supply and temperature; only the P-N difference of Vsw is an offset (sizes below).
+* Vsw rises a little with IR (about 60 mV over 1.4..3.9 uA at tt): f ~ IR^0.91, an even-order term that the
+* ratio compresses.
+* Scratch runs of this ring alone (ICTRL from a bench current, no mismatch, 10 fF on OUT; f at
+* ICTRL = 5.6 / 10.6 / 15.6 uA, i.e. IR = 1.4 / 2.65 / 3.9 uA):
+*   tt    0.41 / 0.72 / 1.03 MHz, mean V(VG) 0.87..0.81 V
+*   slow  0.31 / 0.57 / 0.82 MHz, mean V(VG) 0.56..0.51 V (lowest ripple point 0.39 V: the ring_mirror
+*         output still has about 0.3 V of drain-source voltage above its source resistor)
+*   fast  0.53 / 0.92 MHz at IR = 1.4 / 2.65 uA, 1.37 MHz at IR = 4.15 uA: under the 2 MHz limit
+* Supply current of one ring besides ICTRL: IR + about 0.2 uA (buffer), 2.9 uA idle at tt.
+* Start: a three-stage ring has no stable DC point. Without any .ic it leaves its operating point by
+* itself (scratch run at tt, idle: first OUT edge at 1.8 us). The benches' .ic kick (n1 = 0, n2 = VDDA)
+* pulls VG to 0 at t = 0, yet the first whole period after it is within 0.03 % of the steady period (scratch
+* run at tt, idle), because the big first edges recharge VG through the inverters at once.
+* Low-frequency noise (estimate, scratch runs at tt): f moves with the inverters' thresholds through Vsw;
+* a 20 mV gate shift on one device moves f by 0.54 % (PMOS) and 0.17 % (NMOS), i.e. 0.27 and 0.083 per V.
+* Gate-referred flicker, 0.1..10 Hz, .noise of one diode-connected device at 0.3..3 uA: 12..15 uV (pfet
+* W=8 L=0.5), 24..26 uV (nfet W=4 L=0.5). Six independent devices a ring: 7.8e-6 relative a ring,
+* 1.1e-5 for the P-N difference, i.e. about 7 pA rms at the input (IT/2k = 0.625 uA a unit). The
+* ring_mirror's own noise (the only current that sets f) is in the noise bench.
 .subckt ring VDDA VSS ICTRL OUT
-* 4:1 NMOS divider from the V-I drain (cells/ring_mirror.spice)
-XMIR VDDA VSS ICTRL PB ring_mirror
-* PMOS unit: pfet_01v8 W=4 L=8 (32 um^2; long L for output resistance and lower flicker; at 0.66 uA
-* its Vsg leaves PB, the ring_mirror output's drain, about 0.3 V at slow and 0.7 V at tt).
-* PMOS mirror diode: 4 units.
-XMPD1 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD2 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD3 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD4 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NB branch: one PMOS unit (IR/4) into one NMOS diode unit. NMOS unit: nfet_01v8 W=2 L=8 (long L for
-* matching and output resistance; the same unit below every stage and in the first buffer).
-XMPB NBD PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4:1 degenerated NMOS divider from the V-I drain (cells/ring_mirror.spice): its output is VG.
+XMIR VDDA VSS ICTRL VG ring_mirror
+* VG decoupling: MIM 40 x 40 um (~3.2 pF, ~2.8 x a stage's C) to VDDA, so Vsw holds against supply ripple
+* and the edges' charge (C Vsw) ripples VG by about 0.2 V peak to peak; the ripple is periodic and does not
+* change the charge balance that sets f.
+XCVG VDDA VG sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Inverter devices: nfet W=4 L=0.5, pfet W=8 L=0.5. Wide enough that Vsw stays near Vtn + |Vtp| (keeps
+* V(VG) >= ~0.5 V at slow for the ring_mirror output); 2 and 4 um^2 gates (Avt taken as ~5 mV um: ~3.5 and
+* ~2.5 mV sigma a device) so the P-N difference of Vsw is a few mV of ~1 V; their gate capacitance
+* (~50 fF on a node) is small against the MIM, so C is set by the MIM.
 * ---- stage 1: N3 -> N1 ----
-* top starving: two PMOS units in parallel (IS = IR/2)
-XMP1A T1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1B T1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* switches: small, their on-resistance is negligible against the starving devices
-XMS1P N1 N3 T1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS1N N1 N3 B1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bottom starving: two NMOS units (IS = IR/2)
-XMN1A B1 NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1B B1 NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stage load: MIM 13 x 13 um (~0.34 pF) sets Kcco with the device capacitance
-XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XMP1 N1 N3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN1 N1 N3 VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stage load: MIM 24 x 24 um (~1.15 pF) sets Kcco: f0 ~0.72 MHz at IR = 2.65 uA with Vsw ~1.0 V
+XC1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * ---- stage 2: N1 -> N2 ----
-XMP2A T2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2B T2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P N2 N1 T2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2N N2 N1 B2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2A B2 NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2B B2 NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC2 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XMP2 N2 N1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN2 N2 N1 VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC2 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * ---- stage 3: N2 -> N3 ----
-XMP3A T3 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3B T3 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3P N3 N2 T3 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3N N3 N2 B3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN3A B3 NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3B B3 NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* ---- starved first buffer (crowbar capped at one unit, IR/4) ----
-XMB1T TB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1P Q1 N3 TB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1N Q1 N3 BB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB1B BB NBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- plain inverters: Q1 edges are ~30 ns, so their crowbar is short; the last drives OUT ----
-XMB2P Q2 Q1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMB2N Q2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP3 N3 N2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 N3 N2 VG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC3 N3 VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* ---- level shift: N3 swings VG..VDDA; Q1 swings VSS..VDDA ----
+* PMOS referenced to VDDA, the same device as a ring PMOS: fully on when N3 = VG (Vsg = Vsw, the ring's own
+* drive), off when N3 = VDDA. Its load is a small lvt NMOS sink on the ring_mirror gate (ICTRL): W=1 L=8
+* (no source resistor), ~0.2 uA at idle, which caps the stage's crowbar current and pulls Q1 low in
+* ~10..40 ns. This sink sets no frequency: it only delays each edge by the same amount.
+XMBP Q1 N3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBN Q1 ICTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- plain inverters: L=0.5 in the first keeps its crowbar small on Q1's slow falling edge; the last
+* drives OUT (~10 fF + wire) ----
+XMB2P Q2 Q1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB2N Q2 Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB3P OUT Q2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB3N OUT Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ring
