@@ -43,9 +43,9 @@
 .include cells/cco.spice
 .include cells/rovcco.spice
 
-* S0 here must equal the RTL's (rtl/rovcco_cosim.sv default); it only converts CODE back to a ratio
+* S0 here must equal the RTL's (rtl/rovcco_dig.sv default); it only converts CODE back to a ratio
 .csparam vthc={vdd/2}
-.csparam s0c=1278
+.csparam s0c=1416
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
 * sensor
@@ -86,7 +86,11 @@ AIN [clk rst_n ringp ringn] [dclk drst dringp dringn] adcm
 ADIG [dclk drst dringp dringn] [dvalid
 + ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] rovcco_dig
-.model rovcco_dig d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rovcco_cosim.vvp"]
+* delay = 1 us: an output change of the logic (at a CLK edge) is then always scheduled straight away; with
+* the default 1 ns, d_cosim cuts the analog step back to the output time, and a later rejected step can
+* take SPICE time behind the Icarus time ("time reversal"), which voids the run. Only this deck reads the
+* outputs, 4 us after each edge, and nothing analog depends on them.
+.model rovcco_dig d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rovcco_cosim.vvp"] delay=1u
 AOUT [dvalid
 + ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [valid

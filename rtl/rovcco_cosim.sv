@@ -10,7 +10,7 @@
 `timescale 1ns / 1ps
 
 module rovcco_cosim #(
-    parameter int S0      = 1278,
+    parameter int S0      = 1416,
     parameter int SUM_NOM = 1440
 ) (
     input  logic [3:0]  din,

@@ -8,8 +8,9 @@
 // only once the sampler holds two samples taken since reset: a stopped ring or a missing IREF never reads as a
 // good sample.
 //
-// S0 = 1278 = 1 / (7.823e-4 per nA), the ratio (dP - dN)/(dP + dN) per nA that the channel bench measured
-// on the schematic at the typical corner (benches/channel.sp), so that the typical gain is G0 = 1 count/nA.
+// S0 = 1416 = 1 / (7.0626e-4 per nA), the ratio (dP - dN)/(dP + dN) per nA that the channel bench measured
+// on the schematic at the typical corner with the current-fed ring (benches/channel.sp), so that the typical
+// gain is G0 = 1 count/nA.
 //
 // Signs: a faster RINGP (positive input current) gives dP > dN and a positive CODE.
 // The counters reset to 16384 - 1500, so every run, short or long, crosses the 14-bit wrap; each ring's
@@ -18,7 +19,7 @@
 `timescale 1ns / 1ps
 
 module rovcco_dig #(
-    parameter int S0      = 1278,   // ratio scale: counts per unit of (dP - dN)/SUM; sets G0 = 1 count/nA
+    parameter int S0      = 1416,   // ratio scale: counts per unit of (dP - dN)/SUM; sets G0 = 1 count/nA
     parameter int SUM_NOM = 1440    // design value of dP + dN in one 1 ms sample (both rings near 0.72 MHz)
 ) (
     input  logic        CLK,        // sample clock, 1 kHz

@@ -95,11 +95,29 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   +600 to -600 nA after the +600 nA counts are latched; the step's settling falls in the discarded sample.
   The architecture's "each from its own operating point" holds for the first level only (listed).
 - **The channel deck ran 28 minutes at tt** (792,634 accepted points in 1690 s: about 470 points a second,
-  design review R12), far over the 8 minutes the architecture planned. See the CI-time entry below.
-- **Ring offset drift and ring noise (open).** The ring copies its current into the starving devices with
-  small undegenerated weak-inversion units (pfet w=4 l=8, nfet w=2 l=8). They mismatch ring P against ring N
+  design review R12), far over the 8 minutes the architecture planned. Fix: the measured windows start one
+  sample earlier and two extra CLK edges after the last measured window move its counts out through the
+  sampler's pipeline, so the transient is 4.05 ms instead of 7.04 ms; every sample that is read still spans
+  1 ms between 1 kHz edges. The README gives the time that this deck takes in CI.
+- **Ring offset drift and ring noise (fixed by a current-fed ring).** The first ring copied its current into
+  the starving devices with small undegenerated weak-inversion units (pfet w=4 l=8, nfet w=2 l=8). They mismatch ring P against ring N
   by about 3 %, and that mismatch moves with temperature (dI/I = dVt/(n UT)): after the trim at 27 C and
   1.8 V, the trim bench at slow (-40 C, 1.62 V) read offsets of -14.8 to +34.0 nA over 10 samples (6
   outside +-8 nA). With mismatch switched off in the ring and its mirror only, the drift went from +20.7 to
   -0.4 counts (sample 3). The same copies' flicker noise is estimated by hand at about 75 pA rms at the
-  input, which the noise bench (output after the ring mirrors) does not see.
+  input, which the noise bench (output after the ring mirrors) does not see. Fix: the ring was rewritten as a
+  current-fed ring. Its three inverters sit between VDDA and a virtual ground VG, and the ring mirror's output
+  sinks the ring's whole current from VG, so no internal copy sets the frequency: f = IR / (3 C Vsw), with
+  Vsw = VDDA - V(VG) set by the inverters' thresholds and shared by both rings, which the ratio code divides
+  out. Trim bench, 10 samples a corner: offset -0.56 to +1.24 nA at slow, -0.51 to +1.07 at tt, -1.62 to
+  +1.57 at fast; inl 0.065 / 0.075 / 0.104 % at tt / slow / fast; power 80 uW at tt. The inverters'
+  threshold flicker, the ring's only own noise left, is estimated by hand at about 7 pA rms at the input
+  (gate shifts of 20 mV on one device for the sensitivity, .noise of one biased device for its noise).
+- **The current-fed ring's first swing was too large.** Inverters with nfet W=1 / pfet W=2 at L=2 gave
+  Vsw = 1.26 V at tt, which would have left the ring mirror's output no room at slow. Cause: long-L
+  inverters need a large overdrive to carry the ring current. Fix: W=4/8 at L=0.5 (Vsw about 1.0 V at tt,
+  V(VG) at least 0.51 V mean at slow).
+- **Two parallel signoff sim runs of one bench collided.** Cause: they shared the default output folder. Fix:
+  each parallel run has its own --out.
+- **A scratch sweep missed its lowest current point.** Cause: the window held fewer ring edges than the
+  measure asked for. Fix: a longer transient, fewer edges measured.
