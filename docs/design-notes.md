@@ -121,3 +121,15 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   each parallel run has its own --out.
 - **A scratch sweep missed its lowest current point.** Cause: the window held fewer ring edges than the
   measure asked for. Fix: a longer transient, fewer edges measured.
+
+## Integration of the whole channel
+
+- **Typical gain 0.903 count/nA after the ring was replaced.** Cause: the current-fed ring's frequency is
+  not proportional to its current (its swing Vsw grows with the current), so the ratio per nA fell from
+  7.82e-4 to 7.06e-4 at tt. Fix: S0 = 1416 (was 1278), from the channel bench at tt; the gain at slow and
+  fast follows as 1.097 and 0.919 count/nA, inside the gain row.
+- **"time reversal in Icarus Shim VPI" voided channel runs at all three corners.** Cause: with d_cosim's
+  default 1 ns output delay, each output change of the logic at a CLK edge cut the analog step back to the
+  output's time, and a later rejected step took SPICE time behind Icarus's time, which cannot go back.
+  Fix: delay = 1 us on the d_cosim model, so that the outputs are always scheduled straight away; the deck
+  reads them 4 us after each edge and nothing analog depends on them.
