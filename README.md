@@ -59,9 +59,34 @@ Until every row below is met and every part is built, the verdict is SIGNOFF OPE
 Every figure in this table comes from the schematic: the hand-written netlists, simulated in ngspice 45 with
 SKY130's models, junction areas and estimated wire loads. None comes from an extracted layout or from the
 model. "Run" names the bench, in `signoff/rovcco.toml`. The figures are the nominal runs at each corner,
-from the run given in the last column. The trim rows are the worst of 10 mismatch samples.
+from the run given in the last column. Over the 10 mismatch samples of each corner, the trim rows give
+the range of the offset, the least cover and the largest step.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| function_tt: gain at typical | 0.98 to 1.02 cpn | 1.0001 | | | channel |
+| gain at +-600 nA, untrimmed | 0.765 to 1.225 cpn | 1.0001 | 1.097 | 0.919 | channel |
+| offset after one trim at 27 C / 1.8 V (10 samples) | +-8 nA | -0.51 to +1.07 | -0.56 to +1.24 | -1.62 to +1.57 | trim |
+| trim cover (10 samples) | >= 0 nA | 65.1 | 61.5 | 68.3 | trim |
+| trim step, largest (10 samples) | <= 4 nA | 2.63 | 2.39 | 2.66 | trim |
+| static INL, end-point, 9 points | <= 1 % FSR | 0.065 | 0.075 | 0.104 | inl |
+| input-referred noise 0.1 to 10 Hz (.noise estimate) | <= 30 pA rms | 14.7 | 13.3 | 16.3 | noise |
+| phase margin, differential loop | >= 55 deg | 91.8 | 87.9 | 99.6 | stability |
+| phase margin, common-mode loop | >= 55 deg | 67.6 | 71.4 | 63.6 | stability |
+| analog supply power, IREF included | <= 110 uW at tt | 80.0 | | | power |
+| start-up settling, worst of five cases | <= 1000 us | 727 | 726 | 801 | startup |
+| levels: least headroom margin (project row, R1) | >= 100 mV | 157 | 134 | 134 | levels |
+| ring_lock: least tracking ratio at +-0.5..2 nA (project row) | >= 0.9 | 0.957 | 0.979 | 0.961 | lock |
+| model gain against transistors | +-3 % | not built | | | model |
+| SNDR (stretch, model) | >= 50 dB | not built | | | model |
+| logic bench, reset test, stock flow slack and violations | 0 failures, 0 unknowns, >= 0 ns, 0 | not built | | | logic, flow |
+
+Source: the CI run of `bash .ci/run` on a fresh clone on 2026-12-22 (`signoff run signoff/rovcco.toml`,
+verdict SIGNOFF OPEN; the open rows are the model, logic and flow rows, listed in `signoff/pending`). Both
+planted circuit faults were caught. `docs/inl_transfer.png` (made by `tools/plot_datasheet.py` from that
+run's inl logs) shows the static transfer and its INL at the three corners.
+
+![static transfer and INL](docs/inl_transfer.png)
 
 The corners are:
 - tt: tt, 1.8 V, 27 C.
@@ -103,4 +128,13 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 ## CI time
 
-CI_TIME
+One run of `bash .ci/run` on a fresh clone, on 8 cores, took 2129 s (35 minutes), against the
+architecture's aim of 30 minutes. CI prints its wall time on its last line. Most of it is the channel bench.
+It is one transient of 4.05 ms with the whole analog chain and the logic in d_cosim, and it takes 20 to 31
+minutes a corner. The three corners run in parallel.
+
+ngspice makes about 470 accepted time points a second on that deck (design review R12). This was measured
+once on the schematic at tt with the first ring: 792,634 points in 1690 s, for a 7.04 ms transient. The
+current-fed ring at slow made 852,338 points in 1173 s for 4.05 ms, about 730 a second. The 8 minutes
+a corner that the architecture's bench table planned is not reached. The trim bench takes 40 to 60 s a
+sample, 30 samples in all.
