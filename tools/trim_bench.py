@@ -41,7 +41,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP = "cells/rovcco.spice"             # the whole analog chain (the integrator's top)
+TOP = "cells/rovcco.spice"             # the whole analog chain (the analog top)
 SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8     # the single trim: 27 C, 1.8 V
 I_TEST_NA = 600.0                       # gain from +-600 nA in the same run (R7)
 CM_TOL = 0.1                            # V, output common mode against VCM

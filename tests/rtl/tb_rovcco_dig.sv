@@ -1,7 +1,7 @@
 // Known-answer cases of rovcco_dig in Icarus: the ratio code's sign and rounding, the 14-bit wrap, the SUM
 // window (a stopped ring, a missing IREF) and no unknown output after reset. Each case drives the two ring
 // clocks at set periods for whole CLK periods and compares CODE, SUM and VALID with the values worked out
-// from the counts by hand-derivable arithmetic (printed beside each check). Prints "failures = N".
+// from the counts by the ratio-code formula (printed beside each check). Prints "failures = N".
 
 `timescale 1ns / 1ps
 

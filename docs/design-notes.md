@@ -104,14 +104,14 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   by about 3 %, and that mismatch moves with temperature (dI/I = dVt/(n UT)): after the trim at 27 C and
   1.8 V, the trim bench at slow (-40 C, 1.62 V) read offsets of -14.8 to +34.0 nA over 10 samples (6
   outside +-8 nA). With mismatch switched off in the ring and its mirror only, the drift went from +20.7 to
-  -0.4 counts (sample 3). The same copies' flicker noise is estimated by hand at about 75 pA rms at the
+  -0.4 counts (sample 3). The same copies' flicker noise is estimated at about 75 pA rms (a calculation outside any bench) at the
   input, which the noise bench (output after the ring mirrors) does not see. Fix: the ring was rewritten as a
   current-fed ring. Its three inverters sit between VDDA and a virtual ground VG, and the ring mirror's output
   sinks the ring's whole current from VG, so no internal copy sets the frequency: f = IR / (3 C Vsw), with
   Vsw = VDDA - V(VG) set by the inverters' thresholds and shared by both rings, which the ratio code divides
   out. Trim bench, 10 samples a corner: offset -0.56 to +1.24 nA at slow, -0.51 to +1.07 at tt, -1.62 to
   +1.57 at fast; inl 0.065 / 0.075 / 0.104 % at tt / slow / fast; power 80 uW at tt. The inverters'
-  threshold flicker, the ring's only own noise left, is estimated by hand at about 7 pA rms at the input
+  threshold flicker, the ring's only own noise left, is estimated at about 7 pA rms at the input (a calculation outside any bench)
   (gate shifts of 20 mV on one device for the sensitivity, .noise of one biased device for its noise).
 - **The current-fed ring's first swing was too large.** Inverters with nfet W=1 / pfet W=2 at L=2 gave
   Vsw = 1.26 V at tt, which would have left the ring mirror's output no room at slow. Cause: long-L

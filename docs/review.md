@@ -12,7 +12,7 @@ says otherwise.
 | R1 | The V-I drain (ring-mirror diode) can rise above gate + Vtp at full scale: the V-I device leaves saturation at fast. | VCM from a replica of the bottom chain (bias: NMOS replica of the ring-mirror unit at its density, plus I RV, less an lvt Vsg); the ring mirror in lvt with <= 0.1 V degeneration; the level bench prints every margin of both chains and the OTA output stage at 0 and +-600 nA, and their least (row `levels`, >= 100 mV). | `levels` at tt / slow / fast: least margin 157 / 134 / 134 mV; run outside CI at the crossings: slow at 1.98 V 153 mV, fast at 1.62 V 124 mV; five mismatch seeds at slow and fast: least 105 mV. Gain and INL at fast: rows `gain` and `inl`. | answered on the schematic; the row `levels` holds it in CI |
 | R2 | After an overload or a saturated start-up the CMFB sense pairs steer fully and the outputs stick at VDDA (also a DC solution). | CMFB senses through a resistive average (3.5 MOhm a side, > 10 Rf), linear over the whole swing; keep-alive units hold the first-stage nodes up when the input pair is cut off; every .op bench checks the output common mode and the V-I currents before it prints a figure. | `startup` cases "outputs and inputs started at VDDA by .ic" and "+-1.2 uA for 2 ms, released", at tt / slow / fast (settle_us 727 / 726 / 801 us, the worst case of five) | answered on the schematic |
 | R3 | Kcco ~ 1/(C VDDA): at ff, 1.62 V, 85 C, low C the first difference alone gives 1.26 x typical. | CODE = S0 (dP - dN)/(dP + dN) in the logic divides out what both rings share; the Icarus known-answer cases check the division's sign, rounding and saturation. | tests/rtl (pytest `test_rtl`); `channel` gain 1.0001 / 1.097 / 0.919 count/nA at tt / slow / fast (CI run); the crossing ff / 1.62 V / 85 C / low C is not run yet | division checked; the locked corners pass; the crossing's gain is not run yet (listed) |
-| R4 | The ring-path currents are referred to the input by IT/2k, so mirror noise was under-budgeted. | .noise output taken after the ring mirrors' output devices (differential current, drains held at the ring's mean node voltage); each contributor group printed. | `noise` at tt / slow / fast: 14.7 / 13.4 / 16.3 pA rms; mirrors 12.6 pA at tt (budget 16), OTA 6.5, V-I 1.8, tails 3.2, rest 0.6 | answered on the schematic for the front end and the ring mirror; the ring (current-fed, no internal current copy) adds only its inverters' threshold flicker, estimated by hand at about 7 pA rms and not in the bench (listed) |
+| R4 | The ring-path currents are referred to the input by IT/2k, so mirror noise was under-budgeted. | .noise output taken after the ring mirrors' output devices (differential current, drains held at the ring's mean node voltage); each contributor group printed. | `noise` at tt / slow / fast: 14.7 / 13.4 / 16.3 pA rms; mirrors 12.6 pA at tt (budget 16), OTA 6.5, V-I 1.8, tails 3.2, rest 0.6 | answered on the schematic for the front end and the ring mirror; the ring (current-fed, no internal current copy) adds only its inverters' threshold flicker, estimated at about 7 pA rms (a calculation outside any bench) and not in the bench (listed) |
 | R5 | With Rdeg between the sources, k = (2 Rf/Rdeg) gm Rdeg/(2 + gm Rdeg), lower than planned. | The formula is used; gm Rdeg came out about 9.5, not 22, so Rdeg is 68 kOhm for k = 8.1 (design notes); S0 sets the nominal gain. | `channel` function_tt 1.0001 count/nA at tt; `trim` largest step 2.63 / 2.39 / 2.66 nA at tt / slow / fast over 10 samples (CI run) | answered on the schematic |
 | R6 | A model fitted from the same runs that it is compared with is blind to faults between blocks. | The model bench is not built yet: its rows stand in the pending list. | none yet | waits for the model |
 | R7 | An offset referred through G0 instead of the corner's own gain reads low. | The trim bench measures +600 and -600 nA at the corner in the same run and refers offset, cover and step through that gain; the measurement code's known-answer test of the referral (tests/test_measure.py). | `trim` at tt / slow / fast (offset -1.62 to +1.57 nA over 30 samples, CI run); pytest | answered |
