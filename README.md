@@ -15,7 +15,7 @@ The signal path has five parts:
 Every current that reaches the rings is set by a ratio from one reference current (IREF), and the code is a
 ratio of the two rings. The gain therefore rests on poly-resistor and device ratios, not on absolute values.
 
-The architecture comes from the CCO-based readout front-end for neurochemical sensing (DORSI, 65 nm CMOS).
+The architecture comes from the CCO-based readout front-end for neurochemical sensing (DORSI).
 This design, its circuits and its sizes are the project's own.
 
 **Status: first cut, schematic only.** The whole channel converts current to codes at every corner.
