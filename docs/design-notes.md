@@ -133,3 +133,20 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   output's time, and a later rejected step took SPICE time behind Icarus's time, which cannot go back.
   Fix: delay = 1 us on the d_cosim model, so that the outputs are always scheduled straight away; the deck
   reads them 4 us after each edge and nothing analog depends on them.
+
+## Budgets that moved from the plan, and why
+
+Figures from the schematic runs named in the README's results table (CI run) and in the sections above.
+
+| budget | plan (the architecture) | now | reason |
+|---|---|---|---|
+| Rdeg | about 76 kOhm (gm Rdeg about 22) | 68 kOhm | the V-I devices give gm Rdeg of about 9.5 at 10 uA; k = 8.1 needs the lower Rdeg |
+| VCM at slow / tt / fast | 0.40 / 0.50 / 0.70 V | 0.395 / 0.531 / 0.631 V | from the replica as built; every level margin is at least 134 mV at the corners (levels bench) |
+| OTA + CMFB current | 12 uA | 14 uA | two 1 uA keep-alive units hold the first-stage nodes up when the input pair is cut off (design review R2) |
+| IREF and bias | 3 uA + 1 uA replica | about 2 uA | one unit feeds the replica; the rest are mirrors |
+| rings and buffers | 10 uA | about 6 uA for both rings | the current-fed ring draws its mirror's current plus about 0.2 uA for its first buffer |
+| total power at tt | 87 uW | 80 uW | the lines above |
+| Kcco | about 0.27 MHz/uA | about 0.25 MHz/uA at tt | the current-fed ring's swing grows with its current; the ratio code divides it out |
+| S0 | about 1400 | 1416 | set from the channel bench at tt, for G0 = 1.000 count/nA |
+| DAC unit | about 18.5 nA | 18.6 / 18.1 / 19.0 nA at tt / slow / fast | as built; step 2.1 to 2.7 nA over the corners and samples |
+| noise (pA rms at tt) | OTA 10, V-I 6, tails 6, mirrors 16, DAC 2, rest 3 | OTA 6.5, V-I 1.8, tails 3.2, mirrors 12.6, rest 0.6 (14.7 in all); the ring's own inverters about 7 (a calculation outside any bench); the DAC not simulated | noise bench |
