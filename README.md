@@ -7,7 +7,8 @@ once, at 27 C, and must then stay within +-8 nA. The supply is 1.62 to 1.98 V an
 The signal path has five parts:
 - a fully differential transimpedance amplifier with common-mode feedback;
 - a resistor-degenerated V-I stage;
-- two current-starved ring oscillators, which form a pseudo-differential CCO;
+- two current-starved ring oscillators, which form a pseudo-differential CCO (each ring is current-fed:
+  its three inverters sit on a virtual ground that its 4:1 mirror sinks);
 - a 6-bit current trim DAC;
 - a SystemVerilog Gray-count first difference. It turns the two rings' counts into the ratio code
   CODE = S0 (dP - dN)/(dP + dN).
@@ -37,7 +38,7 @@ extracted yet.
         | OUTN-gated device -> ICP = IT + k Iin, ICN = IT - k Iin (k ~ 8.1) --------------+--------+
   +-----v---------------------+          +--------v------------------+
   | ring P: 4:1 lvt mirror,   |          | ring N: the same          |   each ring on its own RC-filtered
-  | 3 current-starved stages, |          |                           |   supply: cco
+  | 3 inverters, current-fed  |          |                           |   supply: cco
   | buffers                   |          |                           |
   +-----+---------------------+          +--------+------------------+
         | RINGP (rail to rail)                    | RINGN
