@@ -36,6 +36,7 @@
 .include cells/cmfb.spice
 .include cells/vi_pair.spice
 .include cells/core.spice
+.include cells/tia_network.spice
 .include cells/frontend.spice
 .include cells/trim_dac.spice
 .include cells/ring_mirror.spice

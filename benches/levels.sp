@@ -10,6 +10,7 @@
 * Device parameters are read by name (@m...[vdsat]): this deck needs the schematic netlist.
 .include cells/bias.spice
 .include cells/core.spice
+.include cells/tia_network.spice
 .include cells/frontend.spice
 .include cells/ring_mirror.spice
 .param iin=0
@@ -17,7 +18,7 @@ VSUP VSUP 0 {vdd}
 RSUP VSUP VDDA 1
 IREF VDDA IREF 1u
 XB VDDA 0 IREF VBP VCM bias
-XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP IREF frontend
+XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP frontend
 * ring-mirror inputs (real loads), outputs held at the rings' mean node voltage (1.0 V)
 VMP ICP ICPM 0
 VMN ICN ICNM 0
@@ -44,12 +45,12 @@ if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
   print vcm_err isum
   quit 1
 end
-let m = 1000*((v(xf.stp) - v(xf.sp)) - abs(@m.xf.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000*((v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "top_vi_tail_p_0_mv = $&m"
 if m lt minm
   let minm = m
 end
-let m = 1000*((v(xf.stn) - v(xf.sn)) - abs(@m.xf.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000*((v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "top_vi_tail_n_0_mv = $&m"
 if m lt minm
   let minm = m
@@ -124,7 +125,7 @@ echo "out_p_n_0_mv = $&m"
 if m lt minm
   let minm = m
 end
-let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.xcore.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "cmfb_pair_1_0_mv = $&m"
 if m lt minm
   let minm = m
@@ -153,12 +154,12 @@ if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
   print vcm_err isum
   quit 1
 end
-let m = 1000*((v(xf.stp) - v(xf.sp)) - abs(@m.xf.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000*((v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "top_vi_tail_p_p600_mv = $&m"
 if m lt minm
   let minm = m
 end
-let m = 1000*((v(xf.stn) - v(xf.sn)) - abs(@m.xf.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000*((v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "top_vi_tail_n_p600_mv = $&m"
 if m lt minm
   let minm = m
@@ -233,7 +234,7 @@ echo "out_p_n_p600_mv = $&m"
 if m lt minm
   let minm = m
 end
-let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.xcore.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "cmfb_pair_1_p600_mv = $&m"
 if m lt minm
   let minm = m
@@ -262,12 +263,12 @@ if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
   print vcm_err isum
   quit 1
 end
-let m = 1000*((v(xf.stp) - v(xf.sp)) - abs(@m.xf.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000*((v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "top_vi_tail_p_n600_mv = $&m"
 if m lt minm
   let minm = m
 end
-let m = 1000*((v(xf.stn) - v(xf.sn)) - abs(@m.xf.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
+let m = 1000*((v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "top_vi_tail_n_n600_mv = $&m"
 if m lt minm
   let minm = m
@@ -342,7 +343,7 @@ echo "out_p_n_n600_mv = $&m"
 if m lt minm
   let minm = m
 end
-let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.xcore.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "cmfb_pair_1_n600_mv = $&m"
 if m lt minm
   let minm = m

@@ -13,13 +13,14 @@
 * ICP + ICN within 16..24 uA; otherwise no figure is printed and the run fails.
 .include cells/bias.spice
 .include cells/core.spice
+.include cells/tia_network.spice
 .include cells/frontend.spice
 .include cells/ring_mirror.spice
 VSUP VSUP 0 {vdd}
 RSUP VSUP VDDA 1
 IREF VDDA IREF 1u
 XB VDDA 0 IREF VBP VCM bias
-XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP IREF frontend
+XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP frontend
 VMP ICP ICPM 0
 VMN ICN ICNM 0
 XRMP VDDA 0 ICPM IOP ring_mirror
@@ -69,12 +70,12 @@ let known2 = known2 + s2
 let g = 1e12*sqrt(s2)
 echo "in_vi_pa = $&g"
 let s2 = 0
-let s2 = s2 + inoise_total.m.xf.xmtp.msky130_fd_pr__pfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xmtn.msky130_fd_pr__pfet_01v8^2
-let s2 = s2 + inoise_total_r.xf.xrtp.rbody^2
-let s2 = s2 + inoise_total_r.xf.xrtp.rhead^2
-let s2 = s2 + inoise_total_r.xf.xrtn.rbody^2
-let s2 = s2 + inoise_total_r.xf.xrtn.rhead^2
+let s2 = s2 + inoise_total.m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total.m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrtp.rbody^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrtp.rhead^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrtn.rbody^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrtn.rhead^2
 let known2 = known2 + s2
 let g = 1e12*sqrt(s2)
 echo "in_tails_pa = $&g"

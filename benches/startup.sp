@@ -17,6 +17,7 @@
 * after t0) is its final value; a run whose end is not at VCM with ICP + ICN in window prints no figure.
 .include cells/bias.spice
 .include cells/core.spice
+.include cells/tia_network.spice
 .include cells/frontend.spice
 .include cells/ring_mirror.spice
 .param v0=1 i0=1u dl=0 iov=0 ic1=0 ic2=0 ic3=0 ic4=0
@@ -24,7 +25,7 @@ VSUP VSUP 0 pwl(0 {v0*vdd} 20u {vdd})
 RSUP VSUP VDDA 1
 IREF VSUP IREF pwl(0 {i0} 20u 1u)
 XB VDDA 0 IREF VBP VCM bias
-XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP IREF frontend
+XF VDDA 0 INP INN OUTP OUTN ICP ICN VCM VBP frontend
 VMP ICP ICPM 0
 VMN ICN ICNM 0
 XRMP VDDA 0 ICPM IOP ring_mirror

@@ -1,13 +1,13 @@
 * ota: fully differential two-stage Miller OTA, lvt PMOS input pair, NMOS common-source output stage.
 * INP up lowers OUTN and raises OUTP (Rf runs OUTN -> INP, OUTP -> INN in frontend).
-* The common mode is set on the first stage's NMOS loads (gate VCMFB from cmfb); two PMOS
+* The common mode is set on the first stage's NMOS loads (gate VLG, joined to the CMFB output in frontend); two PMOS
 * keep-alive units feed the first-stage nodes A1, A2, so that with the input pair cut off (inputs
 * pulled to VDDA by a saturated output, design review R2) the loads still hold A1, A2 up when the
 * CMFB turns them off and the output stage pulls the outputs back down.
 * Bias currents (VBP units, see bias): tail 4 uA, keep-alive 2 x 1 uA, output stage 2 x 3 uA.
 * Runs (benches/stability.sp, schematic, with its real loads): DC gain ~78 dB, GBW 3.2 / 2.9 / 3.6 MHz
 * at tt / slow / fast (>= 1.25 MHz, the architecture, section Stability and start-up).
-.subckt ota VDDA VSS INP INN OUTP OUTN VCMFB VBP
+.subckt ota VDDA VSS INP INN OUTP OUTN VLG VBP
 * input tail: 4 PMOS units (4 uA)
 XMT CS VBP ST VDDA sky130_fd_pr__pfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32
 XRT VDDA ST VSS sky130_fd_pr__res_high_po w=4 l=308
@@ -23,10 +23,10 @@ XRK2 VDDA SK2 VSS sky130_fd_pr__res_high_po w=1 l=308
 * first-stage loads, 3 uA each (pair 2 uA + keep-alive 1 uA): nfet w=12 l=8, 6 fingers of the cmfb
 * diode's 2 um finger (ratio 3 by repeated fingers), W/L = 1.5 so Vds,sat stays well under the
 * ~0.45 V that A1, A2 sit at; 33 kOhm (0.1 V) source resistors cut their flicker reaching the input
-* (gm,eff/gm1 ~0.2); gates on VCMFB
-XML1 A1 VCMFB SL1 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* (gm,eff/gm1 ~0.2); gates on VLG
+XML1 A1 VLG SL1 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
 XRL1 SL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=102
-XML2 A2 VCMFB SL2 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XML2 A2 VLG SL2 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
 XRL2 SL2 VSS VSS sky130_fd_pr__res_high_po w=1 l=102
 * output stage: nfet w=30 l=1 (6 fingers) in weak inversion at 3 uA: Vds,sat ~0.06 V leaves room for
 * VCM - 0.22 V at slow (the architecture, section Levels, OTA output stage); gm2 ~70 uS

@@ -7,7 +7,7 @@
 * VBP (PMOS unit gate), VCM (TIA output common-mode reference from the bottom-chain replica).
 .subckt rovcco VDDA VSS INP INN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RINGP RINGN
 XBIAS VDDA VSS IREF VBP VCM bias
-XFE VDDA VSS INP INN OUTP OUTN ICP ICN VCM VBP IREF frontend
+XFE VDDA VSS INP INN OUTP OUTN ICP ICN VCM VBP frontend
 XDAC VDDA VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ICP ICN IREF trim_dac
 XCCO VDDA VSS ICP ICN RINGP RINGN cco
 .ends rovcco
