@@ -1,14 +1,15 @@
-* levels: headroom margins of the front end (the architecture, section Levels; design review R1)
-* At the deck's corner, .op at Iin = 0, +600 nA and -600 nA. Every margin is printed in mV as
-* Vds - Vds,sat of the device (Vds,sat from the model's vdsat), grouped as the Levels table:
-*   top_*  : top chain (V-I tails, OTA and CMFB tails) ; bot_vi_* : bottom chain, V-I device into the
-*   ring-mirror input ; out_* : OTA output stage ; ota_*, cmfb_* : the other devices of the core.
-* vi_*_vt: the same V-I devices in the architecture's form V(gate) + |Vtp| - V(drain) (information,
-* not in the minimum). min_margin_mv: the smallest margin over all devices and all three inputs.
-* Before measuring, each operating point is checked: output common mode within 50 mV of VCM and
-* ICP + ICN within 16..24 uA; otherwise no figure is printed and the run fails.
-* Device parameters are read by name (@m...[vdsat]): this deck needs the schematic netlist.
+* levels: headroom margins of the front end at 0, +600 and -600 nA (design review R1)
+* Each margin is Vds - Vds,sat in mV, grouped as the Levels table: top_* (V-I, OTA and CMFB tails),
+* bot_vi_* (V-I device into the ring-mirror input), out_* (OTA output stage), ota_*, cmfb_* (the rest of the
+* core). min_margin_mv is the least over every device and the three inputs.
+* The core is simulated as its flat extraction, whose devices carry no schematic names, so every Vds comes
+* from node voltages and every core device's Vds,sat from a replica outside the core: the same kit device
+* at the same current (diode-connected, bench current source), or the bias cell's PMOS unit for the unit
+* sources. The V-I replicas carry the V-I currents measured at this operating point.
 .include cells/bias.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/vi_pair.spice
 .include cells/core.spice
 .include cells/tia_network.spice
 .include cells/frontend.spice
@@ -31,336 +32,104 @@ IIN INN INP {iin}
 RS INP C1 1k
 RCT C1 INN 10meg
 CDL C1 INN 100n
+
+* REPLICAS FOR VDS,SAT (measurement only, not part of the channel)
+* OTA input pair, 2 uA a device
+XQPAIR QPAIR QPAIR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=811.6 ps=811.6
+IQPAIR QPAIR 0 2u
+* V-I pair at the measured ICP and ICN
+XQVIP QVIP QVIP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=116 as=116 pd=811.6 ps=811.6
+IQVIP QVIP 0 10u
+XQVIN QVIN QVIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=116 as=116 pd=811.6 ps=811.6
+IQVIN QVIN 0 10u
+* CMFB error pair, 1 uA
+XQCP QCP QCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+IQCP QCP 0 1u
+* OTA first-stage load, 3 uA
+XQLD QLD QLD 0 0 sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+IQLD VDDA QLD 3u
+* OTA output-stage NMOS, 3 uA
+XQOUT QOUT QOUT 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+IQOUT VDDA QOUT 3u
+
 .control
 set num_threads=1
 let minm = 10000
-* ---- Iin = 0
-alterparam iin=0
-reset
-op
-let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
-let isum = i(vmp) + i(vmn)
-if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
-  echo "ERROR: Iin = 0: output common mode or ICP+ICN out of window, no figure printed"
-  print vcm_err isum
-  quit 1
+let lvs = vector(3)
+let lvs[1] = 600e-9
+let lvs[2] = -600e-9
+let k = 0
+foreach tag 0 p600 n600
+  let iv = lvs[k]
+  alterparam iin = $&iv
+  let k = k + 1
+  reset
+  op
+  let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
+  let isum = i(vmp) + i(vmn)
+  if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
+    echo "ERROR: Iin level $tag: output common mode or ICP+ICN out of window, no figure printed"
+    print vcm_err isum
+    quit 1
+  end
+  * V-I replicas at this level's currents
+  let ivp = i(vmp)
+  let ivn = i(vmn)
+  alter iqvip dc = $&ivp
+  alter iqvin dc = $&ivn
+  * a new plot: the vectors above are gone, the circuit's state is the same
+  op
+  let dunit = abs(@m.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let dpair = abs(@m.xqpair.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let dvip = abs(@m.xqvip.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let dvin = abs(@m.xqvin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let dcp = abs(@m.xqcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let dld = abs(@m.xqld.msky130_fd_pr__nfet_01v8[vdsat])
+  let dout = abs(@m.xqout.msky130_fd_pr__nfet_01v8[vdsat])
+  let mg = vector(18)
+  * top chain
+  let mg[0] = (v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat])
+  let mg[1] = (v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat])
+  let mg[2] = (v(xf.xcore.xota.st) - v(xf.xcore.xota.cs)) - dunit
+  let mg[3] = (v(xf.xcore.xcmfb.stc) - v(xf.xcore.xcmfb.ct)) - dunit
+  * bottom chain
+  let mg[4] = (v(xf.sp) - v(icp)) - dvip
+  let mg[5] = (v(xf.sn) - v(icn)) - dvin
+  * OTA
+  let mg[6] = (v(xf.xcore.xota.cs) - v(xf.xcore.xota.a1)) - dpair
+  let mg[7] = (v(xf.xcore.xota.cs) - v(xf.xcore.xota.a2)) - dpair
+  let mg[8] = (v(xf.xcore.xota.a1) - v(xf.xcore.xota.sl1)) - dld
+  let mg[9] = (v(xf.xcore.xota.a2) - v(xf.xcore.xota.sl2)) - dld
+  let mg[10] = (v(xf.xcore.xota.sk1) - v(xf.xcore.xota.a1)) - dunit
+  let mg[11] = (v(xf.xcore.xota.sk2) - v(xf.xcore.xota.a2)) - dunit
+  * output stage
+  let mg[12] = v(outp) - dout
+  let mg[13] = v(outn) - dout
+  let mg[14] = (v(xf.xcore.xota.sop) - v(outp)) - dunit
+  let mg[15] = (v(xf.xcore.xota.son) - v(outn)) - dunit
+  * CMFB error pair
+  let mg[16] = (v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - dcp
+  let mg[17] = (v(xf.xcore.xcmfb.e2) - v(xf.xcore.xcmfb.dr)) - dcp
+  let mg = 1000*mg
+  let j = 0
+  foreach name top_vi_tail_p top_vi_tail_n top_ota_tail top_cmfb_tail bot_vi_p bot_vi_n ota_pair_1 ota_pair_2 ota_load_1 ota_load_2 ota_keep_1 ota_keep_2 out_n_p out_n_n out_p_p out_p_n cmfb_pair_1 cmfb_pair_2
+    let m = mg[j]
+    echo "{$name}_{$tag}_mv = $&m"
+    if m lt minm
+      let minm = m
+    end
+    let j = j + 1
+  end
+  * the architecture's form of the bottom line, V(gate) + |Vtp| - V(drain), from the V-I replicas
+  let m = 1000*(v(outn) + abs(@m.xqvip.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icp))
+  echo "vi_p_vt_{$tag}_mv = $&m"
+  let m = 1000*(v(outp) + abs(@m.xqvin.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icn))
+  echo "vi_n_vt_{$tag}_mv = $&m"
+  let m = 1000*v(vcm)
+  echo "vcm_{$tag}_mv = $&m"
+  let m = 1000*((v(outp)+v(outn))/2 - v(vcm))
+  echo "cm_err_{$tag}_mv = $&m"
 end
-let m = 1000*((v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_vi_tail_p_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_vi_tail_n_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.st) - v(xf.xcore.xota.cs)) - abs(@m.xf.xcore.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_ota_tail_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.stc) - v(xf.xcore.xcmfb.ct)) - abs(@m.xf.xcore.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_cmfb_tail_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.sp) - v(icp)) - abs(@m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "bot_vi_p_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.sn) - v(icn)) - abs(@m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "bot_vi_n_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.cs) - v(xf.xcore.xota.a1)) - abs(@m.xf.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ota_pair_1_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.cs) - v(xf.xcore.xota.a2)) - abs(@m.xf.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ota_pair_2_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.a1) - v(xf.xcore.xota.sl1)) - abs(@m.xf.xcore.xota.xml1.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "ota_load_1_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.a2) - v(xf.xcore.xota.sl2)) - abs(@m.xf.xcore.xota.xml2.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "ota_load_2_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sk1) - v(xf.xcore.xota.a1)) - abs(@m.xf.xcore.xota.xmk1.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "ota_keep_1_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sk2) - v(xf.xcore.xota.a2)) - abs(@m.xf.xcore.xota.xmk2.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "ota_keep_2_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(outp) - 0) - abs(@m.xf.xcore.xota.xmn2p.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "out_n_p_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(outn) - 0) - abs(@m.xf.xcore.xota.xmn2n.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "out_n_n_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sop) - v(outp)) - abs(@m.xf.xcore.xota.xmp2p.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "out_p_p_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.son) - v(outn)) - abs(@m.xf.xcore.xota.xmp2n.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "out_p_n_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "cmfb_pair_1_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.e2) - v(xf.xcore.xcmfb.dr)) - abs(@m.xf.xcore.xcmfb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "cmfb_pair_2_0_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*(v(outn) + abs(@m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icp))
-echo "vi_p_vt_0_mv = $&m"
-let m = 1000*(v(outp) + abs(@m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icn))
-echo "vi_n_vt_0_mv = $&m"
-let vcmv = 1000*v(vcm)
-echo "vcm_0_mv = $&vcmv"
-let cme = 1000*vcm_err
-echo "cm_err_0_mv = $&cme"
-* ---- Iin = 600n
-alterparam iin=600n
-reset
-op
-let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
-let isum = i(vmp) + i(vmn)
-if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
-  echo "ERROR: Iin = 600n: output common mode or ICP+ICN out of window, no figure printed"
-  print vcm_err isum
-  quit 1
-end
-let m = 1000*((v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_vi_tail_p_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_vi_tail_n_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.st) - v(xf.xcore.xota.cs)) - abs(@m.xf.xcore.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_ota_tail_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.stc) - v(xf.xcore.xcmfb.ct)) - abs(@m.xf.xcore.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_cmfb_tail_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.sp) - v(icp)) - abs(@m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "bot_vi_p_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.sn) - v(icn)) - abs(@m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "bot_vi_n_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.cs) - v(xf.xcore.xota.a1)) - abs(@m.xf.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ota_pair_1_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.cs) - v(xf.xcore.xota.a2)) - abs(@m.xf.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ota_pair_2_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.a1) - v(xf.xcore.xota.sl1)) - abs(@m.xf.xcore.xota.xml1.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "ota_load_1_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.a2) - v(xf.xcore.xota.sl2)) - abs(@m.xf.xcore.xota.xml2.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "ota_load_2_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sk1) - v(xf.xcore.xota.a1)) - abs(@m.xf.xcore.xota.xmk1.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "ota_keep_1_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sk2) - v(xf.xcore.xota.a2)) - abs(@m.xf.xcore.xota.xmk2.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "ota_keep_2_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(outp) - 0) - abs(@m.xf.xcore.xota.xmn2p.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "out_n_p_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(outn) - 0) - abs(@m.xf.xcore.xota.xmn2n.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "out_n_n_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sop) - v(outp)) - abs(@m.xf.xcore.xota.xmp2p.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "out_p_p_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.son) - v(outn)) - abs(@m.xf.xcore.xota.xmp2n.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "out_p_n_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "cmfb_pair_1_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.e2) - v(xf.xcore.xcmfb.dr)) - abs(@m.xf.xcore.xcmfb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "cmfb_pair_2_p600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*(v(outn) + abs(@m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icp))
-echo "vi_p_vt_p600_mv = $&m"
-let m = 1000*(v(outp) + abs(@m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icn))
-echo "vi_n_vt_p600_mv = $&m"
-let vcmv = 1000*v(vcm)
-echo "vcm_p600_mv = $&vcmv"
-let cme = 1000*vcm_err
-echo "cm_err_p600_mv = $&cme"
-* ---- Iin = -600n
-alterparam iin=-600n
-reset
-op
-let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
-let isum = i(vmp) + i(vmn)
-if (abs(vcm_err) gt 0.05) | (isum lt 16u) | (isum gt 24u)
-  echo "ERROR: Iin = -600n: output common mode or ICP+ICN out of window, no figure printed"
-  print vcm_err isum
-  quit 1
-end
-let m = 1000*((v(xf.xnet.stp) - v(xf.sp)) - abs(@m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_vi_tail_p_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xnet.stn) - v(xf.sn)) - abs(@m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_vi_tail_n_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.st) - v(xf.xcore.xota.cs)) - abs(@m.xf.xcore.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_ota_tail_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.stc) - v(xf.xcore.xcmfb.ct)) - abs(@m.xf.xcore.xcmfb.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "top_cmfb_tail_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.sp) - v(icp)) - abs(@m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "bot_vi_p_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.sn) - v(icn)) - abs(@m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "bot_vi_n_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.cs) - v(xf.xcore.xota.a1)) - abs(@m.xf.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ota_pair_1_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.cs) - v(xf.xcore.xota.a2)) - abs(@m.xf.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ota_pair_2_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.a1) - v(xf.xcore.xota.sl1)) - abs(@m.xf.xcore.xota.xml1.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "ota_load_1_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.a2) - v(xf.xcore.xota.sl2)) - abs(@m.xf.xcore.xota.xml2.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "ota_load_2_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sk1) - v(xf.xcore.xota.a1)) - abs(@m.xf.xcore.xota.xmk1.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "ota_keep_1_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sk2) - v(xf.xcore.xota.a2)) - abs(@m.xf.xcore.xota.xmk2.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "ota_keep_2_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(outp) - 0) - abs(@m.xf.xcore.xota.xmn2p.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "out_n_p_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(outn) - 0) - abs(@m.xf.xcore.xota.xmn2n.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "out_n_n_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.sop) - v(outp)) - abs(@m.xf.xcore.xota.xmp2p.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "out_p_p_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xota.son) - v(outn)) - abs(@m.xf.xcore.xota.xmp2n.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "out_p_n_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.e1) - v(xf.vcmfb)) - abs(@m.xf.xcore.xcmfb.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "cmfb_pair_1_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*((v(xf.xcore.xcmfb.e2) - v(xf.xcore.xcmfb.dr)) - abs(@m.xf.xcore.xcmfb.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "cmfb_pair_2_n600_mv = $&m"
-if m lt minm
-  let minm = m
-end
-let m = 1000*(v(outn) + abs(@m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icp))
-echo "vi_p_vt_n600_mv = $&m"
-let m = 1000*(v(outp) + abs(@m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt[vth]) - v(icn))
-echo "vi_n_vt_n600_mv = $&m"
-let vcmv = 1000*v(vcm)
-echo "vcm_n600_mv = $&vcmv"
-let cme = 1000*vcm_err
-echo "cm_err_n600_mv = $&cme"
 echo "min_margin_mv = $&minm"
 .endc
 .end

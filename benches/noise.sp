@@ -2,10 +2,10 @@
 * Input: the sensor's current source IIN (into INP). Output: the differential current of the two ring
 * mirrors' output devices, their drains held at the rings' mean node voltage (1.0 V); a current-controlled
 * voltage source (1 V/A) turns i(VOP) - i(VON) into the output node NOUT.
-* Printed: in_rms_pa (the whole), and each contributor group's integrated input-referred share:
-* OTA (pair, loads, keep-alive, output stage, tail), V-I pair, V-I tails (devices and source resistors),
-* ring mirrors (ring_mirror from cells/ring_mirror.spice), and the rest (Rf, Rdeg, CMFB, bias, cell)
-* as the total less the named groups. Group names follow the schematic's instance names.
+* Printed: in_rms_pa (the whole) and the integrated input-referred share of each block outside the core:
+* V-I tails (devices and source resistors), ring mirrors, feedback network (Rf, Rdeg); the rest (the core,
+* the bias cell and the Randles cell) is the total less those, since the core's extraction has no device
+* names.
 * Poly resistor noise: a lone res_high_po (w=1 l=1015, 330 kOhm) driven by a current source gave
 * 7.397e-8 V/rtHz flat from 1 to 100 Hz against 4kTR = 7.397e-8 V/rtHz at 27 C: thermal noise is in,
 * with no 1/f term (scratch run, tt).
@@ -47,28 +47,8 @@ noise v(nout) iin dec 20 0.1 10 1
 setplot noise2
 let in_rms_pa = 1e12*inoise_total
 echo "in_rms_pa = $&in_rms_pa"
+* groups outside the core, by instance name; the core's devices carry no names in its extraction
 let known2 = 0
-let s2 = 0
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xml1.msky130_fd_pr__nfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xml2.msky130_fd_pr__nfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmn2p.msky130_fd_pr__nfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmn2n.msky130_fd_pr__nfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmk1.msky130_fd_pr__pfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmk2.msky130_fd_pr__pfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmp2p.msky130_fd_pr__pfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmp2n.msky130_fd_pr__pfet_01v8^2
-let s2 = s2 + inoise_total.m.xf.xcore.xota.xmt.msky130_fd_pr__pfet_01v8^2
-let known2 = known2 + s2
-let g = 1e12*sqrt(s2)
-echo "in_ota_pa = $&g"
-let s2 = 0
-let s2 = s2 + inoise_total.m.xf.xcore.xvi.xmvp.msky130_fd_pr__pfet_01v8_lvt^2
-let s2 = s2 + inoise_total.m.xf.xcore.xvi.xmvn.msky130_fd_pr__pfet_01v8_lvt^2
-let known2 = known2 + s2
-let g = 1e12*sqrt(s2)
-echo "in_vi_pa = $&g"
 let s2 = 0
 let s2 = s2 + inoise_total.m.xf.xnet.xmtp.msky130_fd_pr__pfet_01v8^2
 let s2 = s2 + inoise_total.m.xf.xnet.xmtn.msky130_fd_pr__pfet_01v8^2
@@ -113,9 +93,19 @@ let s2 = s2 + inoise_total_r.xrmn.xro.rhead^2
 let known2 = known2 + s2
 let g = 1e12*sqrt(s2)
 echo "in_mirrors_pa = $&g"
-* the rest (Rf, Rdeg, CMFB, OTA resistors, bias, Randles cell): the total less the groups above
+let s2 = 0
+let s2 = s2 + inoise_total_r.xf.xnet.xrfp.rbody^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrfp.rhead^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrfn.rbody^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrfn.rhead^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrdeg.rbody^2
+let s2 = s2 + inoise_total_r.xf.xnet.xrdeg.rhead^2
+let known2 = known2 + s2
+let g = 1e12*sqrt(s2)
+echo "in_network_pa = $&g"
+* the rest: the core (OTA, CMFB, V-I pair) with the bias cell and the Randles cell
 let g = 1e12*sqrt(max(inoise_total^2 - known2, 0))
-echo "in_rest_pa = $&g"
+echo "in_core_rest_pa = $&g"
 setplot noise1
 let h = onoise_spectrum/inoise_spectrum
 let h1 = h[20]
