@@ -3,7 +3,7 @@ SHELL := /bin/bash
 RTL := rtl/rovcco_gray_counter.sv rtl/rovcco_dig.sv rtl/rovcco_cosim.sv
 BUILD := build
 
-.PHONY: all setup rtl channel test pytest signoff pending clean
+.PHONY: all setup rtl channel layout extract layout-png test pytest signoff pending mismatch30 crossings clean
 
 all: rtl
 
@@ -18,8 +18,27 @@ $(BUILD)/rtl/rovcco_cosim.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # the main job: the whole channel at the typical corner, printing its codes
-channel: rtl
-	signoff sim signoff/rovcco.toml channel --corner tt
+channel: rtl extract
+	@echo "channel: two ngspice runs side by side at tt, about 10 minutes on two cores (about 14 CPU-minutes)"
+	signoff sim signoff/rovcco.toml channel --corner tt --out $(BUILD)/channel
+	@grep -E '^(  (p600|n600):|gain_cpn|code_|sum_|valid_)' $(BUILD)/channel/spec/channel/tt/command.log
+
+# the drawn core (OTA, CMFB, V-I pair): build/gds/core.gds, drawn from source by layout/core.py (klayout.db)
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
+# (always redrawn, in under a second: a planted layout fault's build step must never find an old GDS)
+layout:
+	$(KLAYOUT_PY) layout/core.py
+
+# the core's netlist for the channel's runs: Magic's extraction (signoff extract, on the configuration that
+# judges the core alone), with each device's parallel fingers merged into one multi-finger device as the
+# schematic has them; every capacitance is kept (tools/merge_fingers.py)
+extract: layout
+	signoff extract signoff/core.toml core
+	python3 tools/merge_fingers.py $(BUILD)/extracted/core.spice $(BUILD)/extracted/core_merged.spice
+
+# the picture of the drawn core in the docs (doc/core_layout.png, a generated file)
+layout-png: layout
+	$(KLAYOUT_PY) layout/plot_core.py
 
 pytest: setup
 	python3 -m pytest -q tests
@@ -27,17 +46,52 @@ pytest: setup
 # the whole check, as CI runs it: the unit tests, then signoff run on each configuration; the pending
 # list is printed whatever the verdict, and the exit code is the worst of the two
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: rtl
+test: rtl extract
 	@rc=0; python3 -m pytest -q tests || rc=1; \
 	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
-signoff: rtl
+signoff: rtl extract
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+
+# the trim rows once at 30 mismatch samples a corner with a seed of their own (outside CI, about 30 minutes
+# on 3 cores); doc/mismatch.md is written from the run's logs, failures included
+MISMATCH_SEED := 2
+MISMATCH_RUN := $(BUILD)/mismatch30
+MISMATCH_CMD := signoff sim signoff/rovcco.toml trim --samples 30 --seed $(MISMATCH_SEED) --corner tt,slow,fast -j 3 --out $(MISMATCH_RUN)/run
+mismatch30: setup extract
+	mkdir -p $(MISMATCH_RUN)
+	echo "command: $(MISMATCH_CMD)" > $(MISMATCH_RUN)/run.txt
+	echo "started: $$(date -u +%FT%TZ)" >> $(MISMATCH_RUN)/run.txt
+	rc=0; $(MISMATCH_CMD) > $(MISMATCH_RUN)/console.log 2>&1 || rc=$$?; \
+	echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $(MISMATCH_RUN)/run.txt; tail -5 $(MISMATCH_RUN)/console.log
+	python3 tools/mismatch_record.py $(MISMATCH_RUN) --out doc/mismatch.md
+
+# each block's shortest bench once at the specification's crossings (outside CI): slow and cold at 1.98 V,
+# fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs last), and the
+# passives against the transistors (crossings/passives.toml); doc/crossings.md is written from the logs
+CROSS := $(BUILD)/crossings
+CROSS_BENCHES := levels stability startup inl noise trim
+CROSS_RUNS := slow_1v98 fast_1v62 ss_rc_low ff_rc_high fast_1v62_channel
+CROSS_CMD_slow_1v98 := signoff sim signoff/rovcco.toml $(CROSS_BENCHES) --corner slow --at vdd=1.98 --samples 3
+CROSS_CMD_fast_1v62 := signoff sim signoff/rovcco.toml $(CROSS_BENCHES) --corner fast --at vdd=1.62 --samples 3
+CROSS_CMD_ss_rc_low := signoff sim crossings/passives.toml $(CROSS_BENCHES) --corner ss_rc_low --samples 3
+CROSS_CMD_ff_rc_high := signoff sim crossings/passives.toml $(CROSS_BENCHES) --corner ff_rc_high --samples 3
+CROSS_CMD_fast_1v62_channel := signoff sim signoff/rovcco.toml channel --corner fast --at vdd=1.62
+crossings: rtl extract
+	@$(foreach r,$(CROSS_RUNS),cmd_$(r)="$(CROSS_CMD_$(r)) -j 3 --out $(CROSS)/$(r)/run";) \
+	for r in $(CROSS_RUNS); do \
+	  eval cmd=\$$cmd_$$r; mkdir -p $(CROSS)/$$r; echo "== $$cmd"; \
+	  echo "command: $$cmd" > $(CROSS)/$$r/run.txt; echo "started: $$(date -u +%FT%TZ)" >> $(CROSS)/$$r/run.txt; \
+	  rc=0; $$cmd > $(CROSS)/$$r/console.log 2>&1 || rc=$$?; \
+	  echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $(CROSS)/$$r/run.txt; \
+	  grep '^row ' $(CROSS)/$$r/console.log || true; \
+	done
+	python3 tools/crossings_record.py $(addprefix $(CROSS)/,$(CROSS_RUNS)) --out doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

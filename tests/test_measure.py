@@ -57,6 +57,20 @@ def test_rising_crossings_of_a_flat_line_give_no_frequency():
         m.mean_frequency(tc)
 
 
+def test_record_length_holds_the_periods_and_never_exceeds_the_longest():
+    # 4 periods at 0.85 x 0.7 MHz after 1 us: 1 us + 6.723 us
+    assert m.record_length(0.7e6, 1e-6, 12e-6) == pytest.approx(1e-6 + 4 / (0.85 * 0.7e6), rel=1e-12)
+    assert m.record_length(0.7e6, 1e-6, 12e-6) == pytest.approx(7.7227e-6, rel=1e-4)
+    assert m.record_length(1.4e6, 1e-6, 12e-6) == pytest.approx(4.3613e-6, rel=1e-4)   # twice as fast
+    assert m.record_length(0.3e6, 1e-6, 12e-6) == pytest.approx(12e-6)                 # slow: the cap
+
+
+@pytest.mark.parametrize("f", [0.0, -0.7e6, float("nan"), None, "garbage"])
+def test_record_length_refuses_a_dead_reference(f):
+    with pytest.raises(MeasureError):
+        m.record_length(f, 1e-6, 12e-6)
+
+
 # ---------------------------------------------------------------- ratio code and windows
 
 def test_ratio_code_known_answer_and_sign():
@@ -240,6 +254,93 @@ def test_bit_weights_and_neighbours_agree_on_a_linear_dac():
     assert m.steps_from_neighbours(off) == pytest.approx(np.full(63, 2.5))
     with pytest.raises(MeasureError):
         m.steps_from_neighbours([1.0])
+
+
+def test_superposition_error_known_answer_and_sign():
+    w = 2.5 * 2.0 ** np.arange(6)                       # adds up to 157.5 nA
+    assert m.superposition_error(w, -80.0, 77.5) == pytest.approx(0.0, abs=1e-12)
+    assert m.superposition_error(w, -80.0, 78.03) == pytest.approx(-0.53)
+    assert m.superposition_error(w, -80.0, 76.97) == pytest.approx(+0.53)
+    # the bound is 0.2 mean steps: 0.2 x 157.5 / 63 = 0.5 nA
+    assert m.superposition_holds(0.49, -80.0, 77.5)
+    assert m.superposition_holds(-0.49, -80.0, 77.5)
+    assert not m.superposition_holds(-0.53, -80.0, 77.5)
+    assert not m.superposition_holds(0.53, -80.0, 77.5)
+
+
+def carry_case(carry_31=4.1, carry_15=2.5, carry_47=2.5):
+    """A DAC with ideal 2.5 nA bits whose major carries are measured as given (the weights miss them)."""
+    w = 2.5 * 2.0 ** np.arange(6)
+    off = {c: -80.0 + 2.5 * c for c in (0, 1, 2, 4, 8, 16, 32, 63)}
+    off[15] = off[16] - carry_15
+    off[31] = off[32] - carry_31
+    off[47] = off[32] + 2.5 * 15
+    off[48] = off[47] + carry_47
+    return off, w
+
+
+def test_mixed_steps_take_measured_carries_and_weights_elsewhere():
+    off, w = carry_case()
+    steps = m.mixed_steps(off, w)
+    assert len(steps) == 63
+    assert steps[31] == (31, pytest.approx(4.1), "measured")
+    assert steps[15] == (15, pytest.approx(2.5), "measured")
+    assert steps[0] == (0, pytest.approx(2.5), "measured")          # codes 0 and 1 both ran
+    assert steps[5] == (5, pytest.approx(2.5), "bit weights")
+    assert sum(1 for _, _, s in steps if s == "measured") == 5     # 0->1, 1->2, 15->16, 31->32, 47->48
+    assert m.worst_step(steps) == (31, pytest.approx(4.1), "measured")
+
+
+def test_worst_step_from_either_source_and_in_either_order():
+    # a measured carry larger than every weight step, then a weight step larger than every carry
+    off, w = carry_case(carry_31=3.2)
+    assert m.worst_step(m.mixed_steps(off, w))[:2] == (31, pytest.approx(3.2))
+    w_heavy = w.copy()
+    w_heavy[2] += 1.3                                              # 3 -> 4 is 3.8 nA from the weights
+    off_heavy = dict(off)
+    off_heavy[4] += 1.3
+    c, s, source = m.worst_step(m.mixed_steps(off_heavy, w_heavy))
+    assert (c, source) == (3, "bit weights") and s == pytest.approx(3.8)
+    # the same steps listed in both orders
+    a = [(3, 2.5, "bit weights"), (31, -4.2, "measured"), (47, 3.9, "measured")]
+    assert m.worst_step(a) == (31, -4.2, "measured")                # a negative step counts by size
+    assert m.worst_step(a[::-1]) == (31, -4.2, "measured")
+    b = [(3, 4.0, "bit weights"), (31, 2.1, "measured")]
+    assert m.worst_step(b)[0] == 3 and m.worst_step(b[::-1])[0] == 3
+
+
+def test_the_measured_carry_needs_no_superposition():
+    # the weights add up 0.53 nA short of the range (the R20 case); the carry is still read directly
+    off, w = carry_case(carry_31=2.97)
+    off[63] += 0.53
+    err = m.superposition_error(w, off[0], off[63])
+    assert err == pytest.approx(-0.53)
+    assert not m.superposition_holds(err, off[0], off[63])
+    assert m.worst_step(m.mixed_steps(off, w)) == (31, pytest.approx(2.97), "measured")
+
+
+@pytest.mark.parametrize("off", [
+    {64: 1.0, 0: -80.0},                  # no such code
+    {-1: 1.0},
+    {1.5: 1.0},
+    {True: 1.0},
+    {31: float("nan"), 32: 1.0},
+    {31: "garbage", 32: 1.0},
+])
+def test_mixed_steps_refuse_garbled_offsets(off):
+    with pytest.raises(MeasureError):
+        m.mixed_steps(off, 2.5 * 2.0 ** np.arange(6))
+
+
+def test_mixed_steps_refuse_a_dead_dac_and_worst_step_refuses_nothing():
+    with pytest.raises(MeasureError):
+        m.mixed_steps({31: 0.0, 32: 0.0}, np.zeros(6))
+    with pytest.raises(MeasureError):
+        m.worst_step([])
+    with pytest.raises(MeasureError):
+        m.worst_step([(31, float("nan"), "measured")])
+    with pytest.raises(MeasureError):
+        m.superposition_error([1.0, float("nan")], -80.0, 77.5)
 
 
 # ---------------------------------------------------------------- trim search on a simulated chain

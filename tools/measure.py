@@ -103,6 +103,17 @@ def mean_frequency(times, min_periods=3, spread=0.2):
     return (t.size - 1) / (t[-1] - t[0])
 
 
+def record_length(f_ref_hz, settle, longest, periods=4, margin=0.85):
+    """Transient length (s) that holds `periods` whole periods of a ring running at margin x f_ref_hz
+    after `settle`, never longer than `longest`. f_ref_hz is a ring frequency measured at the same
+    temperature and supply; the margin covers the spread of the levels that follow (trim codes move each
+    ring by about 5 %)."""
+    f = _finite(f_ref_hz, "reference ring frequency")
+    if not f > 0:
+        raise MeasureError(f"reference ring frequency {f:.4g} Hz is not positive")
+    return min(_finite(settle, "settling time") + periods / (margin * f), _finite(longest, "longest record"))
+
+
 # ---------------------------------------------------------------- ratio code and windows
 
 def ratio_code(f_p, f_n, s0=S0):
@@ -264,6 +275,50 @@ def largest_step(steps):
     return float(np.max(np.abs(s)))
 
 
+def superposition_error(weights, off_code0, off_code63):
+    """How far the bit weights miss the full-range change (nA): sum(w) - (off(63) - off(0))."""
+    w = _finite_array(weights, "bit weights")
+    return float(w.sum() - (_finite(off_code63, "offset at code 63") - _finite(off_code0, "offset at code 0")))
+
+
+def superposition_holds(error, off_code0, off_code63, share=0.2, codes=TRIM_CODES):
+    """True when |error| is within `share` of the mean step (off(63) - off(0)) / 63."""
+    mean_step = (_finite(off_code63, "offset at code 63") - _finite(off_code0, "offset at code 0")) / (codes - 1)
+    return abs(_finite(error, "superposition error")) <= share * abs(mean_step)
+
+
+def mixed_steps(offsets, weights):
+    """Every step c -> c + 1 (nA), taken directly as off(c + 1) - off(c) where both codes were measured, and
+    from the bit weights (steps_from_weights) elsewhere.
+
+    offsets maps a trim code to its measured offset. Returns a list of 2^B - 1 (c, step, source), source
+    "measured" or "bit weights", in code order."""
+    from_weights = steps_from_weights(weights)
+    n = from_weights.size
+    off = {}
+    for c, v in dict(offsets).items():
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c <= n:
+            raise MeasureError(f"trim code {c!r} is not a code from 0 to {n}")
+        off[int(c)] = _finite(v, f"offset at code {c}")
+    steps = []
+    for c in range(n):
+        if c in off and c + 1 in off:
+            steps.append((c, off[c + 1] - off[c], "measured"))
+        else:
+            steps.append((c, float(from_weights[c]), "bit weights"))
+    return steps
+
+
+def worst_step(steps):
+    """The entry (c, step, source) of the largest step in magnitude; the first one on a tie."""
+    items = list(steps)
+    if not items:
+        raise MeasureError("no steps")
+    for c, s, _ in items:
+        _finite(s, f"step at code {c}")
+    return max(items, key=lambda e: abs(e[1]))
+
+
 def steps_from_neighbours(offsets):
     """Steps between adjacent codes from offsets measured at consecutive codes."""
     o = _finite_array(offsets, "offsets at consecutive codes")
@@ -301,3 +356,71 @@ def search_code(measure, bits=TRIM_BITS):
     else:
         best = code if abs(m(code)) <= abs(m(code + 1)) else code + 1
     return best, m(best), dict(seen)
+
+
+# ---------------------------------------------------------------- channel records
+
+LSB_PER_COUNT = 16    # CODE carries 4 fractional bits: one count is 16 LSB
+
+
+def read_records(text, names):
+    """{name: value} from the lines "rec NAME VALUE" of a simulator log. Raises when a name in `names` is
+    missing, appears twice or is not a finite number (a measure that did not run leaves no usable value)."""
+    if not isinstance(text, str):
+        raise MeasureError("log: not text")
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[0] != "rec":
+            continue
+        if parts[1] in found:
+            raise MeasureError(f"record {parts[1]} appears twice")
+        found[parts[1]] = parts[2]
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"records missing: {' '.join(missing)}")
+    return {n: _finite(found[n], f"record {n}") for n in names}
+
+
+def word_from_bits(volts, signed, high=1.0):
+    """Integer from the voltages of a word's bits, most significant first (two's complement when signed).
+    Every level must lie within 20 % of high of 0 or of high: anything between is a garbled read."""
+    v = _finite_array(volts, "bit levels")
+    h = _finite(high, "logic high")
+    if np.any((v > 0.2 * h) & (v < 0.8 * h)) or np.any(v < -0.2 * h) or np.any(v > 1.2 * h):
+        raise MeasureError(f"bit levels not logic levels: {' '.join(f'{x:.3f}' for x in v)}")
+    word = 0
+    for x in v:
+        word = 2 * word + int(x > 0.5 * h)
+    if signed and v[0] > 0.5 * h:
+        word -= 1 << v.size
+    return word
+
+
+def channel_gain_cpn(code_pos, code_neg, i_na=600.0, lsb_per_count=LSB_PER_COUNT):
+    """Counts per nA from CODE (in LSB) at +i_na and -i_na. Positive input must read a positive CODE and
+    negative input a negative one (design review R8); anything else raises."""
+    cp = _finite(code_pos, "CODE at +I")
+    cn = _finite(code_neg, "CODE at -I")
+    i = _finite(i_na, "test current")
+    if not i > 0:
+        raise MeasureError(f"test current {i} nA is not positive")
+    if not (cp > 0 and cn < 0):
+        raise MeasureError(f"CODE {cp:+.0f} at +{i:g} nA and {cn:+.0f} at -{i:g} nA: wrong sign or dead channel")
+    return (cp - cn) / lsb_per_count / (2 * i)
+
+
+def running_since(times, period, factor=2.0):
+    """Time of the first rising edge after which every period up to the last edge lies within `factor` of
+    `period` (a ring that has started and keeps running). Raises when no such edge exists."""
+    t = _finite_array(times, "crossing times")
+    p0 = _finite(period, "period")
+    if not p0 > 0 or not factor > 1:
+        raise MeasureError(f"bad period {p0} or factor {factor}")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("crossing times: fewer than two, or not increasing")
+    bad = np.nonzero((np.diff(t) > factor * p0) | (np.diff(t) < p0 / factor))[0]
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    if first >= t.size - 1:
+        raise MeasureError("the ring is not running at the end of the record")
+    return float(t[first])

@@ -1,9 +1,9 @@
 """Datasheet curves of rovcco, drawn from the inl bench's own run logs (schematic runs of signoff).
 
-Generated files: docs/inl_transfer.png. Run after a `signoff run` (or `signoff sim ... inl`) has left the inl
+Generated files: doc/inl_transfer.png. Run after a `signoff run` (or `signoff sim ... inl`) has left the inl
 bench's logs, naming the folder that holds them:
 
-    python3 tools/plot_datasheet.py build/signoff/rovcco docs/inl_transfer.png
+    python3 tools/plot_datasheet.py build/signoff/rovcco doc/inl_transfer.png
 
 It needs matplotlib (pip install matplotlib), which nothing else in the project imports. Each level line
 that the inl deck prints, "level: iin I nA fP F Hz fN F Hz x X ...", gives one point; the INL curve is

@@ -1,14 +1,19 @@
 """trim: the signoff command bench for the offset and trim rows (one corner, one mismatch sample a call).
 
-What it runs (the architecture, section Offset and trim; design review R7, R11):
+What it runs (the architecture, section Offset and trim; design review R7, R11, R20):
   1. At 27 C and 1.8 V, on the sample's own process and mismatch, it searches the trim code by successive
      approximation (tools/measure.search_code): zero input, offset read from the static ring frequencies
      of the whole analog chain (cells/rovcco.spice: bias, frontend, trim_dac, cco), one transient a code.
   2. At the corner's own temperature and supply it measures, in one ngspice run: +600 and -600 nA at the
      found code (the gain of this run, count/nA), the offset at the found code, the offsets at codes 0 and
-     63 (cover), and at the six single-bit codes (bit weights: the largest step by superposition). Every
-     offset is referred to the input through that gain.
-Prints: offset_na, cover_na, step_na (locked figure names), code (the code found) and gain_cpn.
+     63 (cover), at the six single-bit codes (bit weights) and at both codes of each major carry (15/16,
+     31/32, 47/48). Every offset is referred to the input through that gain.
+  3. Steps between two measured codes are taken directly (the major carries, which decide the step row);
+     the others come from the bit weights by superposition (tools/measure.mixed_steps). The superposition
+     check (bit weights against the full-range change, within 0.2 mean steps) only warns: a sample whose
+     weights miss by more still has its deciding steps measured.
+Prints: offset_na, cover_na, step_na (locked figure names), code (the code found), gain_cpn, step_code (the
+lower code of the largest step) and superposition_na (the weights' error), and which source set the step.
 
 Mismatch across runs: the search runs and the corner run are fresh ngspice runs of the same header
 (models, corner, `.option seed`) and the same netlist in the same order; only `.temp` and `.param vdd`
@@ -50,9 +55,10 @@ CM_TOL = 0.1                            # V, output common mode against VCM
 # the period jitter of the integration (~0.2 ns) then moves a code by ~0.03 counts. At +-600 nA the slow
 # ring (~0.35 MHz at tt, 0.31 MHz at slow) makes 6 edges in 20 us.
 T_SETTLE = 1e-6                         # s
-T_STOP = 12e-6                          # s, zero-input levels
+T_STOP = 12e-6                          # s, zero-input levels with no reference frequency yet
 T_STOP_FS = 21e-6                       # s, +-600 nA levels
 T_STEP = 10e-9                          # s: tran step (maximum step)
+MAJOR_CARRIES = ((15, 16), (31, 32), (47, 48))  # bit 4 and bit 5 carries, measured directly (R20)
 
 
 class BenchError(RuntimeError):
@@ -159,11 +165,11 @@ CLN ringn 0 10f
 
 
 def deck(header_text, netlist_path, chain, vdd, jobs, tag):
-    """One ngspice deck running `jobs` [(label, code, iin_na)], each a transient from its own .op,
+    """One ngspice deck running `jobs` [(label, code, iin_na, t_stop)], each a transient from its own .op,
     written to {tag}_{label}.txt (time and voltage columns)."""
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
            "save v(ringp) v(ringn) v(xdut.outp) v(xdut.outn) v(xdut.vcm)"]
-    for label, code, iin_na in jobs:
+    for label, code, iin_na, t_stop in jobs:
         if not 0 <= code <= 63:
             raise BenchError(f"trim code {code} out of range")
         # alterparam + reset rebuild the circuit from the deck, so the trim sources are set after them
@@ -171,7 +177,6 @@ def deck(header_text, netlist_path, chain, vdd, jobs, tag):
         ctl.append("reset")
         for b in range(6):
             ctl.append(f"alter vt{b} dc = {vdd if (code >> b) & 1 else 0:g}")
-        t_stop = T_STOP_FS if iin_na else T_STOP
         ctl.append(f"tran {T_STEP:g} {t_stop:g} 0 {T_STEP:g}")
         ctl.append(f"wrdata {tag}_{label}.txt v(ringp) v(ringn) v(xdut.outp) v(xdut.outn) v(xdut.vcm)")
         ctl.append("destroy all")
@@ -242,6 +247,16 @@ class Sample:
         self.chain = chain_text(netlist_path)
         self.runs = 0
         self.measured = {}
+        self.ring_ref = {}      # (temp, vdd): the slower ring of the first zero-input level there
+
+    def length(self, temp, vdd, iin):
+        """Record length of a level: 21 us at +-600 nA; at zero input, enough periods of the slower ring
+        of this condition's first level (12 us until one has run; the SUM window's floor fits in 12 us)."""
+        if iin:
+            return T_STOP_FS
+        if (temp, vdd) not in self.ring_ref:
+            return T_STOP
+        return m.record_length(self.ring_ref[(temp, vdd)], T_SETTLE, T_STOP)
 
     def levels(self, temp, vdd, points, tag):
         """Codes (counts) at the points [(trim code, iin nA)] at temp, vdd: {(code, iin): counts}. Points
@@ -253,19 +268,22 @@ class Sample:
                 todo.append((code, iin))
         if todo:
             self.runs += 1
-            jobs = [(f"c{code}_{'p' if iin > 0 else 'n' if iin < 0 else 'z'}", code, iin) for code, iin in todo]
-            for label, _, _ in jobs:
+            jobs = [(f"c{code}_{'p' if iin > 0 else 'n' if iin < 0 else 'z'}", code, iin,
+                     self.length(temp, vdd, iin)) for code, iin in todo]
+            for label, _, _, _ in jobs:
                 p = os.path.join(self.dir, f"{tag}_{label}.txt")
                 if os.path.exists(p):
                     os.remove(p)
             run_deck(deck(header_at(self.header, temp, vdd), self.netlist, self.chain, vdd, jobs, tag),
                      tag, self.dir)
-            for label, code, iin in jobs:
+            for label, code, iin, t_stop in jobs:
                 fp, fn = read_level(os.path.join(self.dir, f"{tag}_{label}.txt"), vdd)
                 c = m.ratio_code(fp, fn)
                 self.measured[(temp, vdd, code, iin)] = c
+                if not iin:
+                    self.ring_ref.setdefault((temp, vdd), min(fp, fn))
                 print(f"  {tag}: {temp:g} C, {vdd:g} V, trim {code}, iin {iin:+.0f} nA: fP {fp / 1e6:.5f} MHz, "
-                      f"fN {fn / 1e6:.5f} MHz, code {c:+.3f} counts")
+                      f"fN {fn / 1e6:.5f} MHz, code {c:+.3f} counts ({t_stop * 1e6:.1f} us)")
         return {(code, iin): self.measured[(temp, vdd, code, iin)] for code, iin in points}
 
 
@@ -277,25 +295,37 @@ def trim(sample, corner_temp, corner_vdd):
     print(f"  search at {SEARCH_TEMP:g} C, {SEARCH_VDD:g} V: code {code}, residual {res_counts:+.3f} counts "
           f"({len(seen)} codes)")
 
-    # 2. at the corner: gain, offset, cover, bit weights in one run
-    single = [1 << b for b in range(6)]
-    pts = [(code, +I_TEST_NA), (code, -I_TEST_NA), (code, 0.0), (0, 0.0), (63, 0.0)] + \
-        [(c, 0.0) for c in single]
-    r = sample.levels(corner_temp, corner_vdd, pts, "corner")
+    # 2. at the corner: gain, offset, cover, bit weights and the major carries in one run
+    single = [1 << b for b in range(m.TRIM_BITS)]
+    zero_codes = [code, 0, m.TRIM_CODES - 1] + single + [c for pair in MAJOR_CARRIES for c in pair]
+    pts = [(code, +I_TEST_NA), (code, -I_TEST_NA)] + [(c, 0.0) for c in dict.fromkeys(zero_codes)]
+    # the gain and the found code first: the found code's level sets the record length of the rest
+    sample.levels(corner_temp, corner_vdd, pts[:3], "corner")
+    r = sample.levels(corner_temp, corner_vdd, pts, "corner_codes")
     g = m.gain_cpn(r[(code, I_TEST_NA)], r[(code, -I_TEST_NA)], I_TEST_NA, -I_TEST_NA)
-    off = m.offset_na(r[(code, 0.0)], g)
-    off0 = m.offset_na(r[(0, 0.0)], g)
-    off63 = m.offset_na(r[(63, 0.0)], g)
-    cover = m.cover_na(off0, off63)
-    w = m.bit_weights(off0, [m.offset_na(r[(c, 0.0)], g) for c in single])
-    steps = m.steps_from_weights(w)
-    step = m.largest_step(steps)
-    # superposition check: the bit weights must add up to the full-range change within 0.2 steps
-    sup_err = float(w.sum() - (off63 - off0))
+    off = {c: m.offset_na(r[(c, 0.0)], g) for c in dict.fromkeys(zero_codes)}
+    top = m.TRIM_CODES - 1
+    cover = m.cover_na(off[0], off[top])
+    w = m.bit_weights(off[0], [off[c] for c in single])
+
+    # 3. steps: measured where both codes ran, from the bit weights elsewhere
+    steps = m.mixed_steps(off, w)
+    from_weights = m.steps_from_weights(w)
+    for c, s, _ in steps:
+        if (c, c + 1) in MAJOR_CARRIES:
+            print(f"  step {c} -> {c + 1}: {s:.3f} nA measured, {from_weights[c]:.3f} nA from the bit weights")
+    worst_code, step, worst_source = m.worst_step(steps)
+    step = abs(step)
+    print(f"  largest step: {worst_code} -> {worst_code + 1}, {step:.3f} nA, {worst_source}")
+
+    sup_err = m.superposition_error(w, off[0], off[top])
     print(f"  bit weights (nA): {' '.join(f'{x:.3f}' for x in w)}; superposition error {sup_err:+.3f} nA")
-    if abs(sup_err) > 0.2 * (off63 - off0) / 63:
-        raise BenchError(f"bit weights do not add up to the range: error {sup_err:+.3f} nA")
-    return {"offset_na": off, "cover_na": cover, "step_na": step, "code": code, "gain_cpn": g}
+    if not m.superposition_holds(sup_err, off[0], off[top]):
+        # only the steps from the weights rely on superposition; the carries that decide the row do not
+        print(f"  warning: the bit weights miss the full-range change by {sup_err:+.3f} nA, more than 0.2 mean "
+              "steps; the steps taken from the weights are estimates")
+    return {"offset_na": off[code], "cover_na": cover, "step_na": step, "code": code, "gain_cpn": g,
+            "step_code": worst_code, "superposition_na": sup_err}
 
 
 def main(argv=None):
@@ -314,8 +344,10 @@ def main(argv=None):
         if "--check-draw" in argv:
             a = sample.levels(SEARCH_TEMP, SEARCH_VDD, [(32, 0.0)], "draw_a")[(32, 0.0)]
             sample.measured.clear()
+            sample.ring_ref.clear()
             b = sample.levels(SEARCH_TEMP, SEARCH_VDD, [(32, 0.0)], "draw_b")[(32, 0.0)]
             sample.measured.clear()
+            sample.ring_ref.clear()
             print(f"  same draw in two fresh runs: code {a:+.4f} and {b:+.4f} counts")
             if abs(a - b) > 0.01:
                 raise BenchError("two fresh runs of the same sample differ: the draw is not repeated")
@@ -323,9 +355,10 @@ def main(argv=None):
     except (BenchError, m.MeasureError, OSError) as e:
         print(f"trim bench: {e}", file=sys.stderr)
         return 1
-    for k in ("offset_na", "cover_na", "step_na", "gain_cpn"):
+    for k in ("offset_na", "cover_na", "step_na", "gain_cpn", "superposition_na"):
         print(f"{k} = {fig[k]:.4f}")
     print(f"code = {fig['code']}")
+    print(f"step_code = {fig['step_code']}")
     print(f"  {sample.runs} ngspice runs, {time.time() - t0:.0f} s")
     return 0
 

@@ -84,10 +84,10 @@ the range of the offset, the least cover and the largest step.
 
 Source: the CI run of `bash .ci/run` on a fresh clone on 2026-12-22 (`signoff run signoff/rovcco.toml`,
 verdict SIGNOFF OPEN; the open rows are the model, logic and flow rows, listed in `signoff/pending`). Both
-planted circuit faults were caught. `docs/inl_transfer.png` (made by `tools/plot_datasheet.py` from that
+planted circuit faults were caught. `doc/inl_transfer.png` (made by `tools/plot_datasheet.py` from that
 run's inl logs) shows the static transfer and its INL at the three corners.
 
-![static transfer and INL](docs/inl_transfer.png)
+![static transfer and INL](doc/inl_transfer.png)
 
 The corners are:
 - tt: tt, 1.8 V, 27 C.
