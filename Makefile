@@ -72,25 +72,35 @@ mismatch30: setup extract
 	python3 tools/mismatch_record.py $(MISMATCH_RUN) --out doc/mismatch.md
 
 # each block's shortest bench once at the specification's crossings (outside CI): slow and cold at 1.98 V,
-# fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs last), and the
-# passives against the transistors (crossings/passives.toml); doc/crossings.md is written from the logs
+# fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs too), and the
+# passives against the transistors (crossings/passives.toml). The benches run nominal, the trim rows at 3
+# mismatch samples. Each run is a target of its own, so `make -j4 crossings` runs four at a time (about
+# 40 minutes on 8 cores); doc/crossings.md is written from the logs, failures included.
 CROSS := $(BUILD)/crossings
-CROSS_BENCHES := levels stability startup inl noise trim
-CROSS_RUNS := slow_1v98 fast_1v62 ss_rc_low ff_rc_high fast_1v62_channel
-CROSS_CMD_slow_1v98 := signoff sim signoff/rovcco.toml $(CROSS_BENCHES) --corner slow --at vdd=1.98 --samples 3
-CROSS_CMD_fast_1v62 := signoff sim signoff/rovcco.toml $(CROSS_BENCHES) --corner fast --at vdd=1.62 --samples 3
-CROSS_CMD_ss_rc_low := signoff sim crossings/passives.toml $(CROSS_BENCHES) --corner ss_rc_low --samples 3
-CROSS_CMD_ff_rc_high := signoff sim crossings/passives.toml $(CROSS_BENCHES) --corner ff_rc_high --samples 3
+CROSS_BENCHES := levels stability startup inl noise
+CROSS_AT_slow_1v98 := signoff/rovcco.toml --corner slow --at vdd=1.98
+CROSS_AT_fast_1v62 := signoff/rovcco.toml --corner fast --at vdd=1.62
+CROSS_AT_ss_rc_low := crossings/passives.toml --corner ss_rc_low
+CROSS_AT_ff_rc_high := crossings/passives.toml --corner ff_rc_high
+CROSSINGS := slow_1v98 fast_1v62 ss_rc_low ff_rc_high
+CROSS_RUNS := $(CROSSINGS) $(addsuffix _trim,$(CROSSINGS)) fast_1v62_channel
+$(foreach x,$(CROSSINGS),$(eval CROSS_CMD_$(x) := signoff sim $(word 1,$(CROSS_AT_$(x))) $(CROSS_BENCHES) \
+  $(wordlist 2,9,$(CROSS_AT_$(x))) -j 2))
+$(foreach x,$(CROSSINGS),$(eval CROSS_CMD_$(x)_trim := signoff sim $(word 1,$(CROSS_AT_$(x))) trim \
+  $(wordlist 2,9,$(CROSS_AT_$(x))) --samples 3 -j 3))
 CROSS_CMD_fast_1v62_channel := signoff sim signoff/rovcco.toml channel --corner fast --at vdd=1.62
-crossings: rtl extract
-	@$(foreach r,$(CROSS_RUNS),cmd_$(r)="$(CROSS_CMD_$(r)) -j 3 --out $(CROSS)/$(r)/run";) \
-	for r in $(CROSS_RUNS); do \
-	  eval cmd=\$$cmd_$$r; mkdir -p $(CROSS)/$$r; echo "== $$cmd"; \
-	  echo "command: $$cmd" > $(CROSS)/$$r/run.txt; echo "started: $$(date -u +%FT%TZ)" >> $(CROSS)/$$r/run.txt; \
-	  rc=0; $$cmd > $(CROSS)/$$r/console.log 2>&1 || rc=$$?; \
-	  echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $(CROSS)/$$r/run.txt; \
-	  grep '^row ' $(CROSS)/$$r/console.log || true; \
-	done
+
+$(CROSS)/%/run.txt: rtl
+	@mkdir -p $(CROSS)/$*
+	@cmd="$(CROSS_CMD_$*) --out $(CROSS)/$*/run"; echo "== $$cmd"; \
+	echo "command: $$cmd" > $@.part; echo "started: $$(date -u +%FT%TZ)" >> $@.part; \
+	rc=0; $$cmd > $(CROSS)/$*/console.log 2>&1 || rc=$$?; \
+	echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $@.part; mv $@.part $@; \
+	grep '^row ' $(CROSS)/$*/console.log || true
+
+crossings: extract
+	rm -f $(addsuffix /run.txt,$(addprefix $(CROSS)/,$(CROSS_RUNS)))
+	$(MAKE) --no-print-directory $(addsuffix /run.txt,$(addprefix $(CROSS)/,$(CROSS_RUNS)))
 	python3 tools/crossings_record.py $(addprefix $(CROSS)/,$(CROSS_RUNS)) --out doc/crossings.md
 
 clean:

@@ -56,7 +56,9 @@ while j < 2
   let iinv = lv[j]
   alterparam iin = $&iinv
   reset
-  tran 10n 160u 0
+  * 5 ns maximum step in every run: at 10 ns the shared time steps pull the rings together numerically
+  * (+0.5 nA at tt read 0.957, against 0.998 at 5 ns and 0.995 at 2 ns)
+  tran 5n 160u 0
   * a measure that fails leaves these guard values, which fail the checks below
   let tp1 = 0
   let tp2 = 0
@@ -74,19 +76,19 @@ while j < 2
 end
 let slope = (dfs[0] - dfs[1]) / 40
 echo slope_hz_per_na = $&slope
-* ---- six small inputs, each over at least 1.2 expected beat periods, after 30 us ----
+* ---- six small inputs, each over 1.05 expected beat periods, after 30 us ----
 let j = 0
 while j < 6
   let iinv = lv6[j]
   alterparam iin = $&iinv
   reset
-  let tstop = 40e-6 + 1.2 / abs(slope * iinv * 1e9)
+  let tstop = 40e-6 + 1.05 / abs(slope * iinv * 1e9)
   * vectors made before tran are lost with its plot: keep the stop time in a variable
   set tstopv = "$&tstop"
-  tran 10n $tstopv 0
+  tran 5n $tstopv 0
   let iinv = lv6[j]
   let dfe = slope * iinv * 1e9
-  let tw = 1.2 / abs(dfe)
+  let tw = 1.05 / abs(dfe)
   * count ring P's periods over 10 periods to size the window in whole periods
   meas tran c0 when v(ringp)=$&vth rise=1 from=30u
   meas tran c1 when v(ringp)=$&vth rise=11 from=30u
@@ -105,7 +107,8 @@ while j < 6
   let rt = dfm / dfe
   let iinna = iinv * 1e9
   echo level: iin $&iinna nA, fP $&fp Hz, fN $&fn Hz, measured $&dfm Hz, expected $&dfe Hz, ratio $&rt
-  if (p1 > p0) & (n1 > n0) & (np > 100)
+  * the whole periods counted must still span one expected beat period
+  if (p1 > p0) & (n1 > n0) & (np > 100) & ((p1 - p0) * abs(dfe) > 1)
     let nok = nok + 1
   end
   if rt < trk

@@ -1,23 +1,155 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, entered here where they held for the plan, each with
-what answers it in the project and its status. The project's table of the first review is docs/review.md.
+Every finding of the reviews of the plan, with its severity, the fix (or the reason for none), the test or
+run that covers it, and its status. The first round (R1 to R12) was held on the plan before any circuit
+existed; S1 is the case of the second review of the plan; R13 to R20 come from the review of the first cut
+against the drawn core, the model and the flow. "Schematic" means the hand-written netlists in ngspice with
+junction areas and estimated wire loads; "extracted" means the core's layout extracted with its
+capacitance, the rest schematic.
 
-Case 1: the two rings can lock together near zero input
--------------------------------------------------------
+Severity: high (a row or the function fails, or a failure is hidden), medium (a row's margin or a figure's
+meaning is at risk), low (cost or clarity).
 
-Both rings run near 0.7 MHz on the same VDDA, VSS and bias. An input of 1 nA separates them by only about
-1.1 kHz (0.15 % of f0): a supply-coupled lock range of that size would read every input within +-1 nA as an
-exact zero, a dead band far above the noise limit, and an ideal VDDA in every bench would hide it; a locked
-pair would also read as a perfect trimmed offset.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-Held for the plan: yes (no bench had a supply impedance, and no bench stepped inputs below 150 nA).
-
-Answer: each ring has its own supply filter and its own bias branch inside the cco, and the lock bench
-(benches/lock.sp, row ``ring_lock``) feeds the cco through 10 Ohm with no decoupling at the pin and checks
-that the rings' frequency difference follows inputs of +-0.5, +-1 and +-2 nA (the least ratio of measured to
-expected difference; a lock reads 0).
-
-Status: fixed on the schematic. ``lock.track_min`` = 0.982 / 0.997 / 0.995 at tt / slow / fast (runs of the
-deck outside signoff on the schematic; the row runs in CI).
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, status
+   * - R1
+     - The V-I drain (ring-mirror diode) rises above gate + abs(Vtp) at full scale; at fast the V-I device
+       leaves saturation and gain and INL fail.
+     - high
+     - VCM from a replica of the bottom chain; lvt pairs; lvt ring mirror with under 0.1 V of degeneration.
+     - Row ``levels`` (least margin >= 100 mV) at every corner. Fixed.
+   * - R2
+     - After an overload or a saturated start-up the CMFB sense steers fully and the outputs stick at VDDA,
+       also as a DC solution.
+     - high
+     - Resistive CMFB sense (3.5 MOhm a side), linear over the whole swing; keep-alive units hold the
+       first-stage nodes up; every .op bench checks common mode and V-I currents first.
+     - Row ``startup``: outputs and inputs started at VDDA, and +-1.2 uA overload released. Fixed.
+   * - R3
+     - Kcco ~ 1/(C VDDA): at ff, 1.62 V, 85 C, low C the first difference alone reads 1.26 x typical.
+     - high
+     - CODE = S0 (dP - dN)/(dP + dN) divides out what the rings share.
+     - Icarus cases of the division (tests/rtl); row ``gain``; the channel's gain at that crossing, ff,
+       1.62 V, 85 C, low R and C: 0.950 count/nA, inside the gain row (doc/crossings.md, extracted core).
+       Fixed.
+   * - R4
+     - Ring-path currents are referred to the input by IT/2k, so mirror noise was under-budgeted.
+     - medium
+     - Noise output after the ring mirrors; budget rebalanced (mirrors 16 pA).
+     - Row ``noise`` with each block's share printed. Fixed.
+   * - R5
+     - With Rdeg between the sources, k is lower than planned.
+     - medium
+     - Corrected formula; Rdeg 68 kOhm for k = 8.1; S0 sets the nominal gain.
+     - Rows ``function_tt`` and ``trim_step``. Fixed.
+   * - R6
+     - A model fitted from the runs it is compared with is blind to faults between blocks.
+     - high
+     - Transistor reference from a separate run of the whole analog chain.
+     - Row ``model_gain`` and a circuit fault that moves a model figure. Open: the model is not built.
+   * - R7
+     - An offset referred through G0 instead of the corner's own gain reads low.
+     - medium
+     - The trim bench measures +-600 nA at the corner in the same run and refers through that gain.
+     - Rows ``offset``, ``trim_cover``, ``trim_step``; known-answer test of the referral. Fixed.
+   * - R8
+     - Two inverting stages and no written sign: +600 nA could read -600.
+     - high
+     - Signs fixed in the netlists; the benches check the sign before they print.
+     - Row ``function_tt`` (positive gain only if CODE rises with Iin); trim search. Fixed.
+   * - R9
+     - No run crosses the 14-bit counter wrap.
+     - high
+     - Counters reset to 16384 - 1500; each ring's difference taken mod 2^14 before combining.
+     - Every channel run and the Icarus cases cross the wrap. Fixed.
+   * - R10
+     - The start-up row never sees a 3-sigma OTA offset charging the 100 nF double layer.
+     - medium
+     - Start-up cases with Cdl started at +3 mV and -3 mV.
+     - Row ``startup``. Fixed.
+   * - R11
+     - A dead channel (no IREF, a stopped ring, the stuck state) reads CODE = 0 with VALID high, and the
+       trim rows pass on it.
+     - high
+     - VALID needs SUM within +-50 % and each ring at least SUM_NOM/8; the trim bench and the production
+       procedure exit non-zero outside their windows.
+     - Icarus cases of stopped rings; pytest cases with a stopped ring and a missing IREF. Fixed.
+   * - R12
+     - The channel transients do not fit the CI budget.
+     - low
+     - Channel at +-600 nA only, one discarded and one measured sample a level.
+     - CI prints its wall and CPU time; see R16.
+   * - S1
+     - The two rings can lock together near zero input through the shared supply, reading every input
+       within +-1 nA as zero.
+     - high
+     - Each ring on its own RC-filtered supply and its own mirror.
+     - Row ``ring_lock`` (>= 0.9) at +-0.5, +-1 and +-2 nA through a 10 Ohm supply. Fixed.
+   * - R13
+     - Every bench started the rings with an .ic kick, so no run showed the channel starting by itself: a
+       ring left at its symmetric DC point would read as a dead channel.
+     - high
+     - The channel's -600 nA level is a power-up: VDDA, IREF, the trim inputs and the sensor current ramp
+       from 0 in 10 us, with no .ic anywhere, RST_N released at 15 us and CLK edges from 20 us.
+     - ``channel`` prints powerup_rings_us (both rings running), powerup_valid_us (VALID first high) and
+       powerup_code_us (the first VALID code within one count of the settled one) at the three corners,
+       extracted core: @R13@. Fixed.
+   * - R14
+     - A flat extraction has no OTA output pin, so the stability probes could not stay there.
+     - high
+     - VCMFB and VLG are ports of the core, joined in frontend; the common-mode loop breaks between them and
+       the differential loop between the core's outputs and the feedback network (its own leaf block).
+     - On the schematic the differential margins are unchanged and the common-mode margins read 1.4 to
+       1.6 deg lower than at the OTA pins (66.2 / 70.0 / 62.0 against 67.6 / 71.4 / 63.6 deg), outside the
+       1 deg asked for; the new, lower reading is the one the rows use (design notes). ``core_loop``
+       (signoff/core.toml) and ``stability`` on the extraction: @R14@. Fixed, with the 1 deg criterion
+       missed as stated.
+   * - R15
+     - The channel's 1 ms counts and the static ring-period transfer seemed to differ by 2 % at tt.
+     - medium
+     - The gap compared a mismatch sample's static gain (trim bench, 0.984 to 1.051 count/nA over 10
+       samples at tt) with the nominal channel. Nominal against nominal the two agree.
+     - ``inl`` (ring periods at +-600 nA) against ``channel`` (ring frequencies and codes over 1 ms), same
+       corner and netlist: @R15@. Explained.
+   * - R16
+     - CI took 31 to 35 minutes of wall time and about 128 CPU-minutes before extraction, the model and the
+       flow.
+     - medium
+     - Channel as two ngspice runs side by side (tolerances, a 20 us discarded sample where the level starts
+       settled, the extraction's fingers merged); lock bench cut; .ci/run prints wall and CPU time.
+     - Channel 14 CPU-minutes a corner at tt (design notes, section CI time of the channel bench); the CI
+       run: @R16@.
+   * - R17
+     - levels read core devices by name and noise summed the core's per-device vectors: both stop on the
+       extraction, and the VCM fault would end in a crash.
+     - high
+     - Margins from node voltages, Vds,sat from replicas outside the core; both net-name forms probed; noise
+       groups from the blocks that stay schematic.
+     - ``levels`` and ``noise`` on the extracted core at the three corners, the VCM-replica fault caught by
+       ``levels`` (CI run); noise also on the schematic. Fixed.
+   * - R18
+     - The Miller fault patched the schematic only, so it no longer reached the extracted runs; the layout
+       fault needed a build step.
+     - high
+     - The Miller patch shrinks the plates in layout/core.py too, with ``build = "make extract"``; the layout
+       fault (two gate connections of the input pair crossed) rebuilds the GDS.
+     - The faults checks of signoff/rovcco.toml (pm_cm) and signoff/core.toml (lvs). Fixed.
+   * - R19
+     - The plan's model equations dropped the DAC's common current and misplaced the signal term.
+     - high
+     - The model is written in the circuit's own currents.
+     - Row ``model_gain``. Open: the model is not built (signoff/pending).
+   * - R20
+     - The trim bench stopped when its bit weights missed the full-range change by 0.2 steps, which a good
+       sample with another seed did.
+     - medium
+     - The major carries (15/16, 31/32, 47/48) are measured directly; the superposition check only warns.
+     - The trim rows at 30 samples a corner with seed 2 (doc/mismatch.md): @R20@. Fixed.

@@ -95,6 +95,8 @@ def read_run(folder):
         console = (folder / "console.log").read_text()
     except OSError as e:
         raise RecordError(f"cannot read signoff's output: {e}") from None
+    mm = re.search(r"^Not a sign-off\. Schematic of ([^;]+);", console, re.M)
+    schematic = mm.group(1) if mm else "none"
     statuses = {}
     for name, status, text in re.findall(r"^row (\S+), ([^:]+): (.*)$", console, re.M):
         statuses[name] = (status, text)
@@ -116,7 +118,7 @@ def read_run(folder):
     return {"folder": str(folder), "command": fields["command"], "started": fields["started"],
             "finished": fields["finished"], "exit": fields["exit"], "config": config, "benches": benches,
             "corner": options["--corner"], "at": at, "samples": options.get("--samples"),
-            "statuses": statuses, "values": values}
+            "statuses": statuses, "values": values, "schematic": schematic}
 
 
 def judge(run, root=ROOT):
@@ -196,8 +198,10 @@ def render(runs, root=ROOT):
              "Before the corners count as closed, each block's shortest bench runs once at the crossings that the "
              "specification's ranges allow: slow and cold at the high supply, fast and hot at the low supply "
              "(also the gain crossing of design review R3), and the passives against the transistors. These runs "
-             "are outside CI. Every figure is from the schematic, judged against the limits read from the "
-             "configuration's files (locked rows from the locked limits file, the project's own rows from the "
+             "are outside CI. The table of runs names the blocks that each run simulates as schematics; every other "
+             "block is simulated from its layout's extraction (signoff's figures say 'on the schematic' while any "
+             "block is a schematic). Each figure is judged against the "
+             "limits read from the configuration's files (locked rows from the locked limits file, the project's own rows from the "
              "sign-off configuration). A failure stays in the table.", ""]
     failures = []
     for title, entries in crossings.values():
@@ -211,9 +215,11 @@ def render(runs, root=ROOT):
                 if not status.startswith(("met", "not judged")):
                     failures.append((title, name, figure or reason, status))
         lines.append("")
-    lines += ["## Runs", "", "| Run | Command | Started | Finished | Exit status |", "|---|---|---|---|---|"]
+    lines += ["## Runs", "", "| Run | Command | Schematics | Started | Finished | Exit status |",
+              "|---|---|---|---|---|---|"]
     for i, run in enumerate(runs, 1):
-        lines.append(f"| {i} | `{run['command']}` | {run['started']} | {run['finished']} | {run['exit']} |")
+        lines.append(f"| {i} | `{run['command']}` | {run['schematic']} | {run['started']} | {run['finished']} "
+                     f"| {run['exit']} |")
     lines += ["", "## Rows not met", ""]
     if failures:
         lines += [f"- {title}: {name} {status} ({what})" for title, name, what, status in failures]

@@ -117,9 +117,11 @@ def read_console(path):
     except OSError as e:
         raise RecordError(f"cannot read signoff's output: {e}") from None
     statuses = dict(re.findall(r"^row (\S+), ([^:]+): ", text, re.M))
-    mm = re.search(r"^Not a sign-off\. (Schematic|Extracted|Configured)", text, re.M)
+    mm = re.search(r"^Not a sign-off\. (Schematic|Extracted|Configured)(?: of ([^;]+))?;", text, re.M)
     if not statuses or not mm:
         raise RecordError(f"{path}: no row lines or no netlist line (garbled, or the run did not finish)")
+    if mm.group(1) == "Schematic" and mm.group(2):
+        return statuses, f"schematics of {mm.group(2)}; every other block from its layout's extraction"
     return statuses, mm.group(1).lower()
 
 

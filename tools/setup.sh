@@ -15,9 +15,11 @@ fi
 # Python packages the measurement code and its tests import
 python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
 python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+# the layout script's Python (make layout uses $PYTHON_EXE when it is set)
+"${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null || "${PYTHON_EXE:-python3}" -m pip install -q klayout
 
 missing=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp magic netgen signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: required tool '$tool' is missing (it comes with the machine's image, not from a registry)" >&2
     missing=1

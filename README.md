@@ -19,9 +19,10 @@ ratio of the two rings. The gain therefore rests on poly-resistor and device rat
 The architecture comes from the CCO-based readout front-end for neurochemical sensing (DORSI).
 This design, its circuits and its sizes are the project's own.
 
-**Status: first cut, schematic only.** The whole channel converts current to codes at every corner.
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`. Nothing is drawn or
-extracted yet.
+**Status: the core is drawn.** The core (OTA, CMFB, V-I pair) is laid out by `layout/core.py`, passes DRC
+and LVS, and every row of the channel simulates its extraction; the other blocks are schematics. The
+model, the logic's own bench and its flow are not built yet; they and every row not met are listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -29,12 +30,12 @@ extracted yet.
   sensor: Iin || Randles cell (Rs 1k + (Rct 10M || Cdl 100n))        IREF 1 uA        TRIM[5:0]
         |INP                                 |INN                        |                  |
   +-----v-------------------------------------v-----+              +-----v------+     +-----v--------+
-  | TIA (ota + cmfb): FD two-stage Miller OTA,       |              | bias       |     | trim_dac     |
-  |  lvt PMOS input pair, Rf 330k || Cf 50f          |              | IREF diode,|     | 6 bit, offset|
-  |  OUTN->INP, OUTP->INN; CMFB by resistive average |<-- VCM ------| VBP units, |     | binary, 18.6 |
-  |  OUTP = VCM + Rf Iin, OUTN = VCM - Rf Iin        |              | VCM replica|     | nA units     |
+  | core (drawn): TIA (ota + cmfb), FD two-stage     |              | bias       |     | trim_dac     |
+  |  Miller OTA, lvt PMOS input pair; Rf 330k || Cf  |              | IREF diode,|     | 6 bit, offset|
+  |  50f (tia_network) OUTN->INP, OUTP->INN; CMFB    |<-- VCM ------| VBP units, |     | binary, 18.6 |
+  |  by resistive average; OUTP - OUTN = 2 Rf Iin    |              | VCM replica|     | nA units     |
   +-----+-------------------------------------+-----+              +------------+     +--+--------+--+
-        | V-I (vi_pair): lvt PMOS pair, Rdeg 68k between sources, 10 uA degenerated tails  |        |
+        | V-I (vi_pair, in the core): lvt PMOS pair; Rdeg 68k, 10 uA tails (tia_network)   |        |
         | OUTN-gated device -> ICP = IT + k Iin, ICN = IT - k Iin (k ~ 8.1) --------------+--------+
   +-----v---------------------+          +--------v------------------+
   | ring P: 4:1 lvt mirror,   |          | ring N: the same          |   each ring on its own RC-filtered
@@ -99,15 +100,22 @@ The rows `levels` (design review R1) and `ring_lock` (second review, case 1) are
 ## Commands
 
 Both commands do all of the set-up on a fresh machine of the chip kind. The machine's image must have the
-kit in `$PDK_ROOT`, plus ngspice, Icarus Verilog and `signoff`. `tools/setup.sh` installs what is missing
-from Debian's packages and PyPI.
+kit in `$PDK_ROOT`, plus ngspice, Icarus Verilog, KLayout's Python module, Magic, Netgen and `signoff`.
+`tools/setup.sh` installs what is missing from Debian's packages and PyPI.
 
-- `make channel`: the main job. It runs the whole channel at the typical corner (transistors plus the logic by
-  d_cosim) at +600 and -600 nA, and prints its codes, SUM, VALID and gain.
+- `make channel`: the main job. It draws and extracts the core, then runs the whole channel at the typical
+  corner (transistors with the core's extraction, plus the logic by d_cosim): +600 nA from its operating
+  point and -600 nA as a power-up from 0 V, side by side, about 10 minutes on two cores. It prints CODE,
+  SUM and VALID at each level, the gain and the power-up times.
 - `make test`: the tests, which `.ci/run` calls. It runs:
   - the unit tests (pytest);
-  - `signoff run` on each configuration in `signoff/`;
+  - `signoff run` on each configuration in `signoff/` (rovcco.toml: the channel's rows; core.toml: the
+    drawn core alone);
   - a print of `signoff/pending`.
+
+Outside CI: `make crossings` (each block's benches at the crossings, written to `doc/crossings.md`),
+`make mismatch30` (the trim rows at 30 samples a corner with seed 2, written to `doc/mismatch.md`) and
+`make layout-png` (the picture of the core).
 
 `signoff` is a tool the project needs but does not contain: the machine's tested sign-off command (see
 `signoff help`). The project writes no runner, parser or judge for what it checks. Its last line is the
@@ -118,24 +126,16 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: ota, cmfb, vi_pair, core (the drawn core to be: those three), frontend, bias, trim_dac, ring_mirror, ring, cco, rovcco (the analog top) |
+| cells/ | one block a file, hand-written SPICE: ota, cmfb, vi_pair and core (the drawn core), tia_network (feedback network, degeneration, V-I tails), frontend, bias, trim_dac, ring_mirror, ring, cco, rovcco (the analog top) |
+| layout/ | core.py (klayout.db: the drawn core, build/gds/core.gds), plot_core.py (doc/core_layout.png) |
 | rtl/ | rovcco_dig (the logic), rovcco_gray_counter, rovcco_cosim (the d_cosim wrapper) |
-| benches/ | ngspice decks: channel, inl, noise, stability, power, startup, levels, lock |
-| tools/ | measure.py (measurement code), trim_bench.py (the trim bench), trim_production.py (the production trim procedure), setup.sh |
-| tests/ | pytest tests of the measurement code, the production procedure and the logic (tests/rtl: Icarus cases); tests/faults: the planted faults; tests/cases: inputs the project writes |
-| signoff/ | rovcco.toml (the configuration), rovcco.limits.toml (the locked limits, an unchanged copy), pending |
-| docs/ | design-notes.md (design failures, their causes and fixes), review.md (the design review table) |
-| doc/ | design_review.rst (cases of the second review of the plan) |
+| benches/ | ngspice decks: inl, noise, stability (also core_loop), power, startup, levels, lock |
+| tools/ | channel_bench.py and trim_bench.py (command benches), measure.py (measurement code), merge_fingers.py (the extraction's fingers merged), trim_production.py (the production trim procedure), crossings_record.py and mismatch_record.py (generators of doc/crossings.md and doc/mismatch.md), plot_datasheet.py, setup.sh |
+| crossings/ | passives.toml: the passives-against-transistors corners, outside CI |
+| tests/ | pytest tests of the measurement code, the generators, the production procedure and the logic (tests/rtl: Icarus cases); tests/faults: the planted faults; tests/cases: inputs the project writes |
+| signoff/ | rovcco.toml and core.toml (the configurations), rovcco.limits.toml and core.limits.toml (the locked limits, unchanged copies), pending |
+| doc/ | design_review.rst (the review table), design-notes.md (design failures, causes and fixes, budgets), crossings.md, mismatch.md, core_layout.png, inl_transfer.png |
 
 ## CI time
 
-One run of `bash .ci/run` on a fresh clone, on 8 cores, took 2129 s (35 minutes), against the
-architecture's aim of 30 minutes. CI prints its wall time on its last line. Most of it is the channel bench.
-It is one transient of 4.05 ms with the whole analog chain and the logic in d_cosim, and it takes 20 to 31
-minutes a corner. The three corners run in parallel.
-
-ngspice makes about 470 accepted time points a second on that deck (design review R12). This was measured
-once on the schematic at tt with the first ring: 792,634 points in 1690 s, for a 7.04 ms transient. The
-current-fed ring at slow made 852,338 points in 1173 s for 4.05 ms, about 730 a second. The 8 minutes
-a corner that the architecture's bench table planned is not reached. The trim bench takes 40 to 60 s a
-sample, 30 samples in all.
+@CITIME@

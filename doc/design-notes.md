@@ -134,6 +134,89 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   Fix: delay = 1 us on the d_cosim model, so that the outputs are always scheduled straight away; the deck
   reads them 4 us after each edge and nothing analog depends on them.
 
+## The drawn core and the benches that run on its extraction
+
+- **The loop probes had no pin to sit on in a flat extraction** (design review R14). Fix: the CMFB output
+  (VCMFB) and the first-stage load gates (VLG) are two ports of the core, joined in frontend, and the
+  feedback network is its own leaf block; the stability bench breaks the common-mode loop between VCMFB and
+  VLG and the differential loop between the core's outputs and the network. On the schematic the
+  differential margins are unchanged (91.76 / 87.87 / 99.56 deg at tt / slow / fast), but the common-mode
+  margins read 1.4 to 1.6 deg lower than with the probes on the OTA's own pins (66.20 / 69.95 / 61.95
+  against 67.64 / 71.44 / 63.57 deg), outside the 1 deg that the review asked for. We attribute the
+  difference to the minor common-mode path through Rf and the input pair, which the old probe also broke;
+  no run isolated it. The new reading is the lower one, and it is the one the rows use.
+- **The levels bench read 54 core devices by instance name** (R17), which the extraction renumbers. Fix:
+  every Vds from node voltages, and every core device's Vds,sat from a replica outside the core (the same
+  kit device at the same current) or from the bias cell's unit. The two methods agree within 2.2 / 2.9 /
+  2.5 mV at tt / slow / fast on the schematic.
+- **The extraction names a core net xota_cs, the schematic xf.xcore.xota.cs**, so a deck that probes one
+  form stops on the other. Fix: the levels deck ties both names to ground through 1 TOhm and adds them; the
+  absent name is a new node at 0 V. It also stops when the nodes near VDDA read 0 V (both names absent).
+  The least margin at tt is 158.19 mV both ways.
+- **The noise bench summed per-device noise vectors of the core** (R17). Fix: groups from the blocks that
+  stay schematic (tails, ring mirrors, feedback network), and the core with the rest as the total less
+  those groups: 14.67 pA at tt, of which the mirrors give 12.63, the core and the rest 6.71.
+- **The Miller fault no longer reached the extracted runs** (R18): it patched cells/ota.spice only. Fix: the
+  patch shrinks the Miller plates in layout/core.py as well, and its build step redraws and re-extracts the
+  core.
+- **The extracted core doubled the channel's run time.** Magic writes each finger as a device of its own, so
+  the core's 18 schematic devices became 134, and the bench's 0.3 ms cost probe (+600 nA level, tt) took
+  166 s against about 88 s. Fix: tools/merge_fingers.py merges fingers that share gate, bulk, model,
+  length and finger width and connect the same two nets into one device with nf fingers, as the schematic
+  draws them; every capacitance is kept, and the models configuration judges the merged netlist (its
+  `extracted` key). Merged against Magic's own netlist at tt and fast: pm_cm 61.61 / 56.61 against 61.61 /
+  56.58 deg, least level margin 158.19 / 134.11 against 158.19 / 134.98 mV, noise 14.67 pA both ways.
+- **The wiring of the drawn core took 5 deg of common-mode margin at fast** (61.95 deg on the schematic,
+  56.58 on the extraction, with 2.54 pF of wiring capacitance in all). It stays above the 55 deg row; the
+  differential margins moved by less than 1.3 deg.
+
+## CI time of the channel bench
+
+Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice process a level.
+
+- **Tolerances.** With the bench in its two-run form (both levels 2.05 ms), the old setting (reltol 1e-4,
+  maximum step 20 ns) made 528,642 points in 858 s for the +600 nA level; reltol 1e-3 with a 10 ns maximum
+  step made 303,350 points in 520 s, and both gave CODE +9605 and -9587 LSB exactly. reltol 1e-3 with 20 ns
+  made 227,546 points in 478 s but moved CODE by 18 and 41 LSB (1.1 and 2.6 counts), so the bench uses
+  reltol 1e-3 and 10 ns.
+- **Time points a ring period.** The 10 ns maximum step sets about 100 of the roughly 150 points a
+  microsecond (the fast ring's period at +600 nA is 0.98 us); the rest follow the edges.
+- **d_cosim.** Over 0.3 ms of the +600 nA level on the extraction, the bench with the logic made 44,361
+  points in 212,922 iterations (166 s); without the logic and its bridges, 30,759 points in 114,782
+  iterations (84 s). Each ring edge that crosses into the event-driven logic sets a breakpoint, after which
+  the step restarts small, so the logic's inputs cost about half of the run. The logic stays: it is what the
+  channel measures.
+- **Matrix.** In the merged extraction's +600 nA run, 60 % of the time is device evaluation and 22 %
+  factoring (1180 equations). The trim DAC is 44 of the run's 115 transistors; its share was not measured on
+  its own.
+- **Run length.** The +600 nA level starts settled from its operating point, so its discarded sample is
+  20 us long and the run 1.07 ms; the -600 nA level is the power-up and keeps its whole discarded
+  millisecond. With the merged extraction: 158,392 points in 288 s and 303,551 points in 558 s, about
+  14 CPU-minutes a corner against 20 to 31 in the first cut.
+- **CODE moves with the window's phase.** With the +600 nA level shortened, CODE read 9628 against 9605 LSB
+  with the rings at the same frequencies (1.01571 / 0.41054 MHz against 1.01568 / 0.41055 MHz). One count
+  of the slow ring moves CODE by about 23 LSB (1.4 counts) at this input, so a 1 ms sample resolves CODE to
+  about a count and a half there; a simulator setting was judged on the same window only.
+- **The static transfer and the channel's counts agree** (R15). The 2 % gap at tt came from comparing a
+  mismatch sample's static gain (the trim bench's gains at tt spread from 0.984 to 1.051 count/nA over 10
+  samples, mean 1.015) with the nominal channel. Nominal against nominal at tt, the static inl transfer
+  gives 7.055e-4 a nA, the channel's ring frequencies 7.058e-4 and its codes 7.059e-4.
+
+## Crossings
+
+- **Least headroom margin 72.7 mV at the passives crossing ss devices, low R and C, -40 C, 1.62 V**
+  (`make crossings`, doc/crossings.md), against 134.6 mV at slow with high R. The margin is the OTA output
+  NMOS's at +-600 nA, where OUTN or OUTP sits at VCM less the swing. Cause: VCM is the replica's NMOS
+  diode plus I*RV (0.38 V) plus the replica's source-resistor drop (about 69 mV), about 0.45 V of poly
+  drop in all, of which only the part that matches the swing Rf*Iin (0.2 V) cancels. The rest follows
+  the resistor corner: VCM reads 276 mV at low R against 395 mV at high R, and the margin moves by 62 mV.
+  Not mended. A mend needs an allowance (0.18 V of the 0.38 V) that does not scale with R, without
+  raising VCM at slow, where the out_n margin (134.6 mV) and the CMFB tail's (147.0 mV) leave a window of
+  about +-6 mV. A hand estimate (not simulated) of an NMOS in triode with its gate on VDDA in place of
+  that part of RV gives about 65 mV more VCM at slow, which the CMFB tail cannot take. Listed in
+  signoff/pending. Every other row met at the four crossings; start-up at that crossing is 998 us against
+  the 1000 us row.
+
 ## Budgets that moved from the plan, and why
 
 Figures from the schematic runs named in the README's results table (CI run) and in the sections above.
