@@ -46,13 +46,16 @@ pytest: setup
 # the whole check, as CI runs it: the unit tests, then signoff run on each configuration; the pending
 # list is printed whatever the verdict, and the exit code is the worst of the two
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# six runs at a time: the channel runs two ngspice processes a corner, and with more processes than cores
+# each run's CPU time grows (channel at tt: 846 s alone, 1237 s in a CI run of signoff's default)
+SIGNOFF_JOBS := 6
 test: rtl extract
 	@rc=0; python3 -m pytest -q tests || rc=1; \
-	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+	for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
 signoff: rtl extract
-	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -86,8 +86,19 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   before the first analysis; the stop time passed in a string variable.
 - **{vdd} cannot be read in a control section.** Fix: .csparam.
 - **`>` inside `let` is read as output redirection.** Fix: `gt`.
-- **The lock bench took about 1 M points.** Cause: a 2 ns maximum step over 2 ms windows. Fix: 10 ns (about
-  7 minutes a corner).
+- **The lock bench took about 1 M points.** Cause: a 2 ns maximum step over 2 ms windows. First fix: 10 ns
+  (about 7 minutes a corner), which later proved to pull the rings together numerically (next entry).
+- **The lock bench read a pull between the rings that came from the simulator.** A profile of the 10 ns
+  deck at tt (1.47 M accepted points, 7.16 M iterations, 487 s) put 53 % of the time in the +-0.5 nA
+  levels and 3 % in the slope. A larger step made the pull worse (50 ns, or gear at 10 ns, read about 0.1 at
+  +0.5 nA, a false lock), and a smaller one removed it: +0.5 nA read 0.957 at 10 ns, 0.998 at 5 ns, 0.995
+  at 2 ns and 0.997 at 10 ns with reltol 1e-5. Fix: a 5 ns step in every run with the configured reltol of
+  1e-4, the window cut from 1.2 to 1.05 beat periods, and a level fails when its counted periods span less
+  than one beat period. track_min reads 0.994 / 0.998 / 0.994 at tt / slow / fast (0.957 / 0.979 / 0.961
+  before); every level is within 0.008 of a 5 ns, 1.2-window reference and the slope within 0.15 %. The
+  bench was not cut: 474 / 484 / 459 CPU-seconds a corner against 487 / 449 / 420 before. A looser reltol
+  (3e-4 or 1e-3) saves 14 or 27 % of the iterations but scatters the ratios by up to 0.011 or 0.016, and
+  KLU or device bypass changed nothing.
 - **A vector named `s0` collided with the SUM bit-0 node** and gave a divide error. Fix: renamed `s0val`.
 - **The channel's second level could not start from its own operating point.** Cause: Icarus's engine runs
   once per ngspice process: after `reset`, or with a second d_cosim instance, ngspice reports "This VVP
