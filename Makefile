@@ -21,7 +21,7 @@ $(BUILD)/rtl/rovcco_cosim.vvp: $(RTL)
 channel: rtl extract
 	@echo "channel: two ngspice runs side by side at tt, about 10 minutes on two cores (about 14 CPU-minutes)"
 	signoff sim signoff/rovcco.toml channel --corner tt --out $(BUILD)/channel
-	@grep -E '^(  (p600|n600):|gain_cpn|code_|sum_|valid_)' $(BUILD)/channel/spec/channel/tt/command.log
+	@grep -E '^(  (p600|n600):|gain_cpn|code_|sum_|valid_|powerup_)' $(BUILD)/channel/spec/channel/tt/command.log
 
 # the drawn core (OTA, CMFB, V-I pair): build/gds/core.gds, drawn from source by layout/core.py (klayout.db)
 KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
@@ -46,16 +46,13 @@ pytest: setup
 # the whole check, as CI runs it: the unit tests, then signoff run on each configuration; the pending
 # list is printed whatever the verdict, and the exit code is the worst of the two
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# six runs at a time: the channel runs two ngspice processes a corner, and with more processes than cores
-# each run's CPU time grows (channel at tt: 846 s alone, 1237 s in a CI run of signoff's default)
-SIGNOFF_JOBS := 6
 test: rtl extract
 	@rc=0; python3 -m pytest -q tests || rc=1; \
-	for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; \
+	for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
 signoff: rtl extract
-	@rc=0; for c in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -92,7 +92,9 @@ meaning is at risk), low (cost or clarity).
        within +-1 nA as zero.
      - high
      - Each ring on its own RC-filtered supply and its own mirror.
-     - Row ``ring_lock`` (>= 0.9) at +-0.5, +-1 and +-2 nA through a 10 Ohm supply. Fixed.
+     - Row ``ring_lock`` (>= 0.9) at +-0.5, +-1 and +-2 nA through a 10 Ohm supply: 0.994 / 0.998 / 0.994
+       at tt / slow / fast with a 5 ns step, which removes a pull between the rings that the solver made at
+       10 ns (design notes). Fixed.
    * - R13
      - Every bench started the rings with an .ic kick, so no run showed the channel starting by itself: a
        ring left at its symmetric DC point would read as a dead channel.
@@ -101,7 +103,7 @@ meaning is at risk), low (cost or clarity).
        from 0 in 10 us, with no .ic anywhere, RST_N released at 15 us and CLK edges from 20 us.
      - ``channel`` prints powerup_rings_us (both rings running), powerup_valid_us (VALID first high) and
        powerup_code_us (the first VALID code within one count of the settled one) at the three corners,
-       extracted core: @R13@. Fixed.
+       extracted core: both rings running by 20.8 / 22.3 / 18.5 us at tt / slow / fast; VALID first high at 2031 us with the sample from 20 us to 1.02 ms (put out three CLK edges later), whose code is 24 to 27 counts from the settled one while the Randles cell settles; the next sample, within one count, out at 2041 us (CI run). Fixed.
    * - R14
      - A flat extraction has no OTA output pin, so the stability probes could not stay there.
      - high
@@ -110,7 +112,7 @@ meaning is at risk), low (cost or clarity).
      - On the schematic the differential margins are unchanged and the common-mode margins read 1.4 to
        1.6 deg lower than at the OTA pins (66.2 / 70.0 / 62.0 against 67.6 / 71.4 / 63.6 deg), outside the
        1 deg asked for; the new, lower reading is the one the rows use (design notes). ``core_loop``
-       (signoff/core.toml) and ``stability`` on the extraction: @R14@. Fixed, with the 1 deg criterion
+       (signoff/core.toml) and ``stability`` on the extraction: pm_cm 61.6 / 66.0 / 56.6 deg and pm_dm 90.6 / 86.8 / 98.3 deg at tt / slow / fast (CI run). Fixed, with the 1 deg criterion
        missed as stated.
    * - R15
      - The channel's 1 ms counts and the static ring-period transfer seemed to differ by 2 % at tt.
@@ -118,7 +120,7 @@ meaning is at risk), low (cost or clarity).
      - The gap compared a mismatch sample's static gain (trim bench, 0.984 to 1.051 count/nA over 10
        samples at tt) with the nominal channel. Nominal against nominal the two agree.
      - ``inl`` (ring periods at +-600 nA) against ``channel`` (ring frequencies and codes over 1 ms), same
-       corner and netlist: @R15@. Explained.
+       corner and netlist: ring frequencies 7.058e-4 / 7.755e-4 / 6.480e-4 a nA against the static 7.055e-4 / 7.755e-4 / 6.482e-4 at tt / slow / fast (within 0.04 %), codes within 0.23 % (a 1 ms sample resolves CODE to about a count and a half at full scale) (CI run, extracted core). Explained.
    * - R16
      - CI took 31 to 35 minutes of wall time and about 128 CPU-minutes before extraction, the model and the
        flow.
@@ -126,7 +128,7 @@ meaning is at risk), low (cost or clarity).
      - Channel as two ngspice runs side by side (tolerances, a 20 us discarded sample where the level starts
        settled, the extraction's fingers merged); lock bench cut; .ci/run prints wall and CPU time.
      - Channel 14 CPU-minutes a corner at tt (design notes, section CI time of the channel bench); the CI
-       run: @R16@.
+       run: 126 CPU-minutes and 23 minutes of wall time on 8 cores (CI run of 2f6748f), over the 120-minute aim: listed in signoff/pending with its shares. Open.
    * - R17
      - levels read core devices by name and noise summed the core's per-device vectors: both stop on the
        extraction, and the VCM fault would end in a crash.
@@ -152,4 +154,4 @@ meaning is at risk), low (cost or clarity).
        sample with another seed did.
      - medium
      - The major carries (15/16, 31/32, 47/48) are measured directly; the superposition check only warns.
-     - The trim rows at 30 samples a corner with seed 2 (doc/mismatch.md): @R20@. Fixed.
+     - The trim rows at 30 samples a corner with seed 2 (doc/mismatch.md): no sample fails a row; largest step 2.88 nA; the superposition check warned on 4 / 0 / 3 samples at tt / slow / fast and stopped none. Fixed.

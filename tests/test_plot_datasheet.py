@@ -33,3 +33,14 @@ def test_missing_or_garbled_levels_fail():
         pd.read_levels(text.replace("x 0.000842483", "x nan?"))    # a garbled number
     with pytest.raises(measure.MeasureError):
         pd.read_levels(text.replace("fP 547647 Hz", "fP Hz"))      # a garbled line
+
+
+def test_netlist_kind_reads_the_run_cells(tmp_path):
+    extracted = tmp_path / "a.spice"
+    extracted.write_text("* generated\n* core, extracted by the project\n.subckt core A\n.ends\n")
+    plain = tmp_path / "b.spice"
+    plain.write_text(".subckt core A\n.ends\n")
+    assert pd.netlist_kind(extracted) == "core extracted, other blocks schematic"
+    assert pd.netlist_kind(plain) == "schematic"
+    with pytest.raises(measure.MeasureError):
+        pd.netlist_kind(tmp_path / "none.spice")

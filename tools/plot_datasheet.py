@@ -1,4 +1,4 @@
-"""Datasheet curves of rovcco, drawn from the inl bench's own run logs (schematic runs of signoff).
+"""Datasheet curves of rovcco, drawn from the inl bench's own run logs (signoff's runs).
 
 Generated files: doc/inl_transfer.png. Run after a `signoff run` (or `signoff sim ... inl`) has left the inl
 bench's logs, naming the folder that holds them:
@@ -18,6 +18,17 @@ import measure  # noqa: E402
 
 LEVEL = re.compile(r"^level: iin (\S+) nA fP (\S+) Hz fN (\S+) Hz x (\S+) ")
 CORNERS = ("tt", "slow", "fast")
+
+
+def netlist_kind(cells_path):
+    """'core extracted' when the run's cells hold an extracted core, 'schematic' otherwise."""
+    try:
+        text = pathlib.Path(cells_path).read_text()
+    except OSError as e:
+        raise measure.MeasureError(f"cannot read the run's cells: {e}") from None
+    if re.search(r"^\* core, extracted by", text, re.M):
+        return "core extracted, other blocks schematic"
+    return "schematic"
 
 
 def read_levels(log_text):
@@ -53,10 +64,12 @@ def main(folder, out):
     import matplotlib.pyplot as plt
 
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    netlists = set()
     for corner in CORNERS:
         logs = sorted(pathlib.Path(folder).glob(f"**/inl/{corner}/run.log"))
         if not logs:
             raise measure.MeasureError(f"no inl run log for {corner} under {folder}")
+        netlists.add(netlist_kind(logs[0].parent / "cells.spice"))
         i_na, x = read_levels(logs[0].read_text())
         code = [measure.S0 * v for v in x]
         ax1.plot(i_na, code, marker="o", label=corner)
@@ -70,7 +83,9 @@ def main(folder, out):
     for ax in (ax1, ax2):
         ax.grid(True, alpha=0.3)
         ax.legend(fontsize=8)
-    fig.text(0.01, 0.01, "schematic, inl bench (signoff run), corners tt / slow / fast", fontsize=7)
+    if len(netlists) != 1:
+        raise measure.MeasureError(f"the corners' runs simulated different netlists: {sorted(netlists)}")
+    fig.text(0.01, 0.01, f"{netlists.pop()}, inl bench (signoff run), corners tt / slow / fast", fontsize=7)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out)
 

@@ -56,44 +56,66 @@ CODE. A higher TRIM code raises CODE.
 ## Results
 
 Only what `signoff` prints on its last line counts as sign-off, and only **SIGNOFF PASS** is signed off.
-Until every row below is met and every part is built, the verdict is SIGNOFF OPEN at best.
+Until every row below is met and every part is built, the verdict of the channel's configuration is SIGNOFF
+OPEN at best. The drawn core's own configuration (signoff/core.toml) reads SIGNOFF PASS.
 
-Every figure in this table comes from the schematic: the hand-written netlists, simulated in ngspice 45 with
-SKY130's models, junction areas and estimated wire loads. None comes from an extracted layout or from the
-model. "Run" names the bench, in `signoff/rovcco.toml`. The figures are the nominal runs at each corner,
-from the run given in the last column. Over the 10 mismatch samples of each corner, the trim rows give
-the range of the offset, the least cover and the largest step.
+"Extracted" means the drawn core simulated from its extraction (Magic's netlist with the wiring
+capacitance, parallel fingers merged) with every other block as its hand-written schematic, in ngspice 45 with
+SKY130's models; "schematic" means every block as its schematic. No figure here comes from the model, which is
+not built yet. "Run" names the bench in `signoff/rovcco.toml`. Over the 10 mismatch samples of each corner
+the trim rows give the range of the offset, the least cover and the largest step.
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| function_tt: gain at typical | 0.98 to 1.02 cpn | 1.0001 | | | channel |
-| gain at +-600 nA, untrimmed | 0.765 to 1.225 cpn | 1.0001 | 1.097 | 0.919 | channel |
-| offset after one trim at 27 C / 1.8 V (10 samples) | +-8 nA | -0.51 to +1.07 | -0.56 to +1.24 | -1.62 to +1.57 | trim |
-| trim cover (10 samples) | >= 0 nA | 65.1 | 61.5 | 68.3 | trim |
-| trim step, largest (10 samples) | <= 4 nA | 2.63 | 2.39 | 2.66 | trim |
-| static INL, end-point, 9 points | <= 1 % FSR | 0.065 | 0.075 | 0.104 | inl |
-| input-referred noise 0.1 to 10 Hz (.noise estimate) | <= 30 pA rms | 14.7 | 13.3 | 16.3 | noise |
-| phase margin, differential loop | >= 55 deg | 91.8 | 87.9 | 99.6 | stability |
-| phase margin, common-mode loop | >= 55 deg | 67.6 | 71.4 | 63.6 | stability |
-| analog supply power, IREF included | <= 110 uW at tt | 80.0 | | | power |
-| start-up settling, worst of five cases | <= 1000 us | 727 | 726 | 801 | startup |
-| levels: least headroom margin (project row, R1) | >= 100 mV | 157 | 134 | 134 | levels |
-| ring_lock: least tracking ratio at +-0.5..2 nA (project row) | >= 0.9 | 0.957 | 0.979 | 0.961 | lock |
-| model gain against transistors | +-3 % | not built | | | model |
-| SNDR (stretch, model) | >= 50 dB | not built | | | model |
-| logic bench, reset test, stock flow slack and violations | 0 failures, 0 unknowns, >= 0 ns, 0 | not built | | | logic, flow |
+| row | limit | tt | slow | fast | netlist | run |
+|---|---|---|---|---|---|---|
+| function_tt: gain at typical | 0.98 to 1.02 cpn | 1.0008 | | | extracted | channel |
+| gain at +-600 nA, untrimmed | 0.765 to 1.225 cpn | 1.0008 | 1.1006 | 0.9175 | extracted | channel |
+| offset after one trim at 27 C / 1.8 V (10 samples) | +-8 nA | -0.99 to +0.98 | -0.80 to +0.41 | -1.36 to +1.49 | extracted | trim |
+| trim cover (10 samples) | >= 0 nA | 62.6 | 58.9 | 65.8 | extracted | trim |
+| trim step, largest (10 samples) | <= 4 nA | 2.43 | 2.29 | 2.60 | extracted | trim |
+| static INL, end-point, 9 points | <= 1 % FSR | 0.066 | 0.075 | 0.112 | extracted | inl |
+| input-referred noise 0.1 to 10 Hz (.noise) | <= 30 pA rms | 14.67 | 13.35 | 16.30 | extracted | noise |
+| the same on the schematic | <= 30 pA rms | 14.67 | 13.35 | 16.30 | schematic | noise, `--schematic` |
+| phase margin, differential loop | >= 55 deg | 90.6 | 86.8 | 98.3 | extracted | stability |
+| phase margin, common-mode loop | >= 55 deg | 61.6 | 66.0 | 56.6 | extracted | stability |
+| core alone: common-mode margin (core.toml) | >= 55 deg | 61.6 | 66.1 | 56.6 | extracted (Magic's netlist) | core_loop |
+| analog supply power, IREF included | <= 110 uW at tt | 79.9 | | | extracted | power |
+| start-up settling, worst of five cases | <= 1000 us | 713 | 710 | 793 | extracted | startup |
+| levels: least headroom margin (project row, R1) | >= 100 mV | 158.2 | 135.7 | 134.1 | extracted | levels |
+| ring_lock: least tracking ratio at +-0.5..2 nA (project row) | >= 0.9 | 0.994 | 0.998 | 0.994 | schematic (cco alone) | lock |
+| model gain against transistors | +-3 % | not built | | | | model |
+| SNDR (stretch, model) | >= 50 dB | not built | | | | model |
+| logic bench, reset test, stock flow slack and violations | 0 failures, 0 unknowns, >= 0 ns, 0 | not built | | | | logic, flow |
 
-Source: the CI run of `bash .ci/run` on a fresh clone on 2026-12-22 (`signoff run signoff/rovcco.toml`,
-verdict SIGNOFF OPEN; the open rows are the model, logic and flow rows, listed in `signoff/pending`). Both
-planted circuit faults were caught. `doc/inl_transfer.png` (made by `tools/plot_datasheet.py` from that
-run's inl logs) shows the static transfer and its INL at the three corners.
+The channel also shows its start-up from nothing (design review R13): in its -600 nA level VDDA, IREF and
+the input ramp from 0 V with no initial condition anywhere. Both rings run by 20.8 / 22.3 / 18.5 us at tt /
+slow / fast; the first sample is VALID, with a code 24 to 27 counts from the settled one while the Randles
+cell settles, and the next sample's code is within one count.
+
+Source: the CI run of `bash .ci/run` on a fresh clone of 2f6748f on 2026-12-23 (`signoff run
+signoff/rovcco.toml`, verdict SIGNOFF OPEN; the open rows are the model, logic and flow rows, listed in
+`signoff/pending`; `signoff run signoff/core.toml`, SIGNOFF PASS). Every planted fault was caught: the
+Miller capacitors' dropped digit (pm_cm, on the redrawn and re-extracted core), the VCM replica's decimal
+point (levels) and the input pair's crossed gates (lvs). The noise on the schematic is from `signoff sim
+signoff/rovcco.toml noise --corner tt,slow,fast --schematic`, run on the same netlists that day. `doc/inl_transfer.png` (made
+by `tools/plot_datasheet.py` from that run's inl logs, core extracted) shows the static transfer and its INL.
 
 ![static transfer and INL](doc/inl_transfer.png)
+
+The drawn core (`make layout-png`, from build/gds/core.gds): 61,461 um2, zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, LVS matched (38 devices and 14 ports), 2.54 pF of wiring
+capacitance.
+
+![drawn core](doc/core_layout.png)
 
 The corners are:
 - tt: tt, 1.8 V, 27 C.
 - slow: ss, 1.62 V, -40 C, high R and C.
 - fast: ff, 1.98 V, 85 C, low R and C.
+
+Outside CI, `make crossings` ran each block's benches at the crossings (slow at 1.98 V, fast at 1.62 V,
+and the passives against the transistors); every row is met there except the levels margin at ss devices
+with low R and C (72.7 mV against 100 mV), which stands in `signoff/pending` (doc/crossings.md). The trim
+rows at 30 samples a corner with seed 2 meet every row (doc/mismatch.md).
 
 The rows `levels` (design review R1) and `ring_lock` (second review, case 1) are the project's own.
 
@@ -138,4 +160,14 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 ## CI time
 
-@CITIME@
+Two runs of `bash .ci/run` on fresh clones on 8 cores took 20 and 23 minutes of wall time and 127 and 126
+minutes of CPU time (user plus system, children included; the second is the CI run of 2f6748f). The wall
+time is inside the architecture's aim of 30 minutes; the CPU time is over its 120 and stands in
+`signoff/pending`. CI prints both on its last line.
+
+The channel bench takes the largest share, about 50 to 60 CPU-minutes for its three corners. Each corner is
+two ngspice runs side by side: +600 nA from its operating point over 1.07 ms, and -600 nA as a power-up
+over 2.05 ms, which carries the counter wrap at slow. At tt alone they take 288 s and 558 s; half of each
+run is the cost of the ring edges that cross into the logic under d_cosim. The trim bench takes about 33
+CPU-minutes for its 30 samples, the lock bench about 8 a corner and inl about 3 a corner. The design notes
+(section CI time of the channel bench) give the measurements behind these figures.

@@ -208,6 +208,12 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   with the rings at the same frequencies (1.01571 / 0.41054 MHz against 1.01568 / 0.41055 MHz). One count
   of the slow ring moves CODE by about 23 LSB (1.4 counts) at this input, so a 1 ms sample resolves CODE to
   about a count and a half there; a simulator setting was judged on the same window only.
+- **A looser tolerance in the trim bench was rejected.** With reltol 1e-3 in its decks (tt, slow and fast,
+  10 samples each, same seeds) the largest step read up to 7.16 nA and 13 of 30 samples missed the 4 nA row,
+  against 2.60 nA at most with the configured 1e-4. The trim bench keeps 1e-4.
+- **CI stays over its CPU aim.** Two fresh-clone CI runs took 127 and 126 CPU-minutes (20 and 23 minutes of
+  wall time on 8 cores, the second with six signoff runs at a time, which changed nothing): the channel about
+  50 to 60, trim about 33, lock about 24, inl about 9. Listed in signoff/pending.
 - **The static transfer and the channel's counts agree** (R15). The 2 % gap at tt came from comparing a
   mismatch sample's static gain (the trim bench's gains at tt spread from 0.984 to 1.051 count/nA over 10
   samples, mean 1.015) with the nominal channel. Nominal against nominal at tt, the static inl transfer
@@ -244,3 +250,7 @@ Figures from the schematic runs named in the README's results table (CI run) and
 | S0 | about 1400 | 1416 | set from the channel bench at tt, for G0 = 1.000 count/nA |
 | DAC unit | about 18.5 nA | 18.6 / 18.1 / 19.0 nA at tt / slow / fast | as built; step 2.1 to 2.7 nA over the corners and samples |
 | noise (pA rms at tt) | OTA 10, V-I 6, tails 6, mirrors 16, DAC 2, rest 3 | OTA 6.5, V-I 1.8, tails 3.2, mirrors 12.6, rest 0.6 (14.7 in all); the ring's own inverters about 7 (a calculation outside any bench); the DAC not simulated | noise bench |
+| noise groups on the extracted core (pA rms at tt) | as above | tails 3.2, mirrors 12.6, feedback network 0.5, core and the rest 6.7 (14.7 in all; 14.7 on the schematic too) | the noise bench takes its groups from the blocks that stay schematic (design review R17) |
+| common-mode margin at fast | at least 55 deg | 62.0 deg on the schematic, 56.6 extracted | the drawn core's 2.54 pF of wiring capacitance |
+| channel bench CPU a corner | 8 minutes | about 14 minutes alone at tt (846 s), 17 to 24 in a CI run | the d_cosim logic's events cost half of each run; the -600 nA level is a 2 ms power-up that must carry the counter wrap at slow |
+| lock bench CPU a corner | about 7 minutes (first cut) | about 8 minutes | a 5 ns step is needed to remove the solver's pull between the rings |
