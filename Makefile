@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 RTL := rtl/rovcco_gray_counter.sv rtl/rovcco_dig.sv rtl/rovcco_cosim.sv
 BUILD := build
+, := ,
 
 .PHONY: all setup rtl channel layout extract layout-png test pytest signoff pending mismatch30 crossings clean
 
@@ -58,24 +59,29 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# the trim rows once at 30 mismatch samples a corner with a seed of their own (outside CI, about 30 minutes
+# RECORD_RUN(folder,command): one signoff sim run outside CI, its output in folder/console.log and its record
+# (command, start, finish, exit status) in folder/run.txt, which the generators of doc/ read
+define RECORD_RUN
+mkdir -p $(1); cmd="$(2) --out $(1)/run"; echo "== $$cmd"; \
+echo "command: $$cmd" > $(1)/run.txt.part; echo "started: $$(date -u +%FT%TZ)" >> $(1)/run.txt.part; \
+rc=0; $$cmd > $(1)/console.log 2>&1 || rc=$$?; \
+echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $(1)/run.txt.part; mv $(1)/run.txt.part $(1)/run.txt; \
+grep '^row ' $(1)/console.log || true
+endef
+
+# the trim rows once at 30 mismatch samples a corner with a seed of their own (outside CI, about 36 minutes
 # on 3 cores); doc/mismatch.md is written from the run's logs, failures included
 MISMATCH_SEED := 2
 MISMATCH_RUN := $(BUILD)/mismatch30
-MISMATCH_CMD := signoff sim signoff/rovcco.toml trim --samples 30 --seed $(MISMATCH_SEED) --corner tt,slow,fast -j 3 --out $(MISMATCH_RUN)/run
 mismatch30: setup extract
-	mkdir -p $(MISMATCH_RUN)
-	echo "command: $(MISMATCH_CMD)" > $(MISMATCH_RUN)/run.txt
-	echo "started: $$(date -u +%FT%TZ)" >> $(MISMATCH_RUN)/run.txt
-	rc=0; $(MISMATCH_CMD) > $(MISMATCH_RUN)/console.log 2>&1 || rc=$$?; \
-	echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $(MISMATCH_RUN)/run.txt; tail -5 $(MISMATCH_RUN)/console.log
+	@$(call RECORD_RUN,$(MISMATCH_RUN),signoff sim signoff/rovcco.toml trim --samples 30 --seed $(MISMATCH_SEED) --corner tt$(,)slow$(,)fast -j 3)
 	python3 tools/mismatch_record.py $(MISMATCH_RUN) --out doc/mismatch.md
 
 # each block's shortest bench once at the specification's crossings (outside CI): slow and cold at 1.98 V,
 # fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs too), and the
 # passives against the transistors (crossings/passives.toml). The benches run nominal, the trim rows at 3
-# mismatch samples. Each run is a target of its own, so `make -j4 crossings` runs four at a time (about
-# 40 minutes on 8 cores); doc/crossings.md is written from the logs, failures included.
+# mismatch samples. Each run is a target of its own, so `make -j3 crossings` runs three at a time (about
+# 20 minutes on 8 cores); doc/crossings.md is written from the logs, failures included.
 CROSS := $(BUILD)/crossings
 CROSS_BENCHES := levels stability startup inl noise
 CROSS_AT_slow_1v98 := signoff/rovcco.toml --corner slow --at vdd=1.98
@@ -91,12 +97,7 @@ $(foreach x,$(CROSSINGS),$(eval CROSS_CMD_$(x)_trim := signoff sim $(word 1,$(CR
 CROSS_CMD_fast_1v62_channel := signoff sim signoff/rovcco.toml channel --corner fast --at vdd=1.62
 
 $(CROSS)/%/run.txt: rtl
-	@mkdir -p $(CROSS)/$*
-	@cmd="$(CROSS_CMD_$*) --out $(CROSS)/$*/run"; echo "== $$cmd"; \
-	echo "command: $$cmd" > $@.part; echo "started: $$(date -u +%FT%TZ)" >> $@.part; \
-	rc=0; $$cmd > $(CROSS)/$*/console.log 2>&1 || rc=$$?; \
-	echo "finished: $$(date -u +%FT%TZ), exit status $$rc" >> $@.part; mv $@.part $@; \
-	grep '^row ' $(CROSS)/$*/console.log || true
+	@$(call RECORD_RUN,$(CROSS)/$*,$(CROSS_CMD_$*))
 
 crossings: extract
 	rm -f $(addsuffix /run.txt,$(addprefix $(CROSS)/,$(CROSS_RUNS)))

@@ -24,7 +24,7 @@ def test_summary_known_answer():
     run, samples, result = mr.collect(CASES / "mismatch_good")
     assert samples == 2 and list(result) == ["tt", "slow"]
     assert run["netlist"] == ("schematics of core, tia_network, bias, trim_dac, ring; every other block from its "
-                              "layout's extraction") and run["exit"] == "0"
+                              "layout's extraction") and run["exit"] == 0
     tt = mr.corner_summary(result["tt"])
     assert tt["offset"] == (pytest.approx(-0.505), pytest.approx(0.7492))
     assert tt["cover"] == (pytest.approx(66.6951), 2)

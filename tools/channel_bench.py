@@ -32,7 +32,7 @@ T_RAMP = 10e-6                          # VDDA, IREF, TRIM and sensor ramp, powe
 T_RST_PU = 15e-6                        # RST_N release after the ramp, power-up level
 CNT_WRAP = 1500                         # counts from reset to the 14-bit wrap
 
-# Simulator settings (part of the bench; see the architecture, section Benches)
+# simulator settings
 RELTOL = "1e-3"
 MAX_STEP = "10n"
 
@@ -90,7 +90,7 @@ def clock_pwl(vdd, edges):
     return " ".join(pts)
 
 
-def control(tag, vdd, reltol, max_step, powerup, edges):
+def control(tag, vdd, max_step, powerup, edges):
     vth = vdd / 2
     ta, tb_ = edges[1], edges[2]
     reads = {"d": edges[3] + T_READ, "m": edges[4] + T_READ}
@@ -140,9 +140,10 @@ def deck(header, netlist, chain, vdd, level, reltol, max_step):
                          dsum=" ".join("d" + b for b in SUM_BITS), dcode=" ".join("d" + b for b in CODE_BITS),
                          sum=" ".join(SUM_BITS), code=" ".join(CODE_BITS))
     tag = f"channel_{level}"
-    ctl, names = control(tag, vdd, reltol, max_step, powerup, edges)
+    ctl, names = control(tag, vdd, max_step, powerup, edges)
     lines = [f"* channel bench: {level}", header, f".include {netlist}", chain, bench]
-    # reltol 1e-3 against [spice]'s 1e-4: the codes move by well under a count and the run costs half
+    # reltol 1e-3 at a 10 ns step against [spice]'s 1e-4 at 20 ns: the same codes at tt in 60 % of the time;
+    # 1e-3 at 20 ns moved CODE by up to 2.6 counts
     lines.append(f".options reltol={reltol}")
     if not powerup:
         lines.append(".ic v(xdut.xcco.xringp.n1)=0 v(xdut.xcco.xringp.n2)={vdd} "

@@ -3,19 +3,20 @@
 
 import argparse
 import csv
-import datetime
 import pathlib
 import re
 import shlex
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import run_record as rr  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GENERATOR = "tools/crossings_record.py"
 
 
-class RecordError(RuntimeError):
-    pass
+RecordError = rr.RecordError
 
 
 # ---------------------------------------------------------------- configuration and limits
@@ -57,22 +58,7 @@ def within(value, lo, hi):
 def read_run(folder):
     """One run: its command and dates (run.txt), signoff's rows (console.log) and figures (values.csv)."""
     folder = pathlib.Path(folder)
-    try:
-        text = (folder / "run.txt").read_text()
-    except OSError as e:
-        raise RecordError(f"cannot read the run's record: {e}") from None
-    fields = dict(re.findall(r"^(command|started|finished): (.+)$", text, re.M))
-    if "command" not in fields or "started" not in fields or "finished" not in fields:
-        raise RecordError(f"{folder}/run.txt: needs command, started and finished lines (did the run finish?)")
-    mm = re.fullmatch(r"(\S+), exit status (\d+)", fields["finished"])
-    if not mm:
-        raise RecordError(f"{folder}/run.txt: garbled 'finished:' line {fields['finished']!r}")
-    fields["finished"], fields["exit"] = mm.group(1), int(mm.group(2))
-    for key in ("started", "finished"):
-        try:
-            datetime.datetime.fromisoformat(fields[key].replace("Z", "+00:00"))
-        except ValueError:
-            raise RecordError(f"{folder}/run.txt: {key} is not a date: {fields[key]!r}") from None
+    fields = rr.read_run_txt(folder / "run.txt")
 
     words = shlex.split(fields["command"])
     if words[:2] != ["signoff", "sim"] or len(words) < 4:
@@ -95,8 +81,8 @@ def read_run(folder):
         console = (folder / "console.log").read_text()
     except OSError as e:
         raise RecordError(f"cannot read signoff's output: {e}") from None
-    mm = re.search(r"^Not a sign-off\. Schematic of ([^;]+);", console, re.M)
-    schematic = mm.group(1) if mm else "none"
+    netlist = rr.netlist_line(console)
+    schematic = netlist[1] if netlist and netlist[0] == "schematic" and netlist[1] else "none"
     statuses = {}
     for name, status, text in re.findall(r"^row (\S+), ([^:]+): (.*)$", console, re.M):
         statuses[name] = (status, text)

@@ -3,12 +3,14 @@
 
 import argparse
 import csv
-import datetime
 import pathlib
 import re
 import shlex
 import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import run_record as rr  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rovcco.limits.toml"
@@ -16,32 +18,14 @@ FIGURES = ("offset_na", "cover_na", "step_na", "gain_cpn", "superposition_na", "
 ROWS = {"offset": "offset_na", "trim_cover": "cover_na", "trim_step": "step_na"}
 
 
-class RecordError(RuntimeError):
-    pass
+RecordError = rr.RecordError
 
 
 # ---------------------------------------------------------------- inputs
 
 def read_run(path):
-    """The command and start date that the make target wrote beside the run's folder."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as e:
-        raise RecordError(f"cannot read the run's record {path}: {e}") from None
-    fields = dict(re.findall(r"^(command|started|finished): (.+)$", text, re.M))
-    if "command" not in fields or "started" not in fields:
-        raise RecordError(f"{path}: no 'command:' or 'started:' line")
-    if "finished" in fields:
-        mm = re.fullmatch(r"(\S+), exit status (\d+)", fields["finished"])
-        if not mm:
-            raise RecordError(f"{path}: garbled 'finished:' line {fields['finished']!r}")
-        fields["finished"], fields["exit"] = mm.group(1), mm.group(2)
-    for key in ("started", "finished"):
-        if key in fields:
-            try:
-                datetime.datetime.fromisoformat(fields[key].replace("Z", "+00:00"))
-            except ValueError:
-                raise RecordError(f"{path}: {key} is not a date: {fields[key]!r}") from None
+    """The command and dates that the make target wrote beside the run's folder, its samples and corners."""
+    fields = rr.read_run_txt(path, finished=False)
     words = shlex.split(fields["command"])
     try:
         samples = int(words[words.index("--samples") + 1])
@@ -117,12 +101,13 @@ def read_console(path):
     except OSError as e:
         raise RecordError(f"cannot read signoff's output: {e}") from None
     statuses = dict(re.findall(r"^row (\S+), ([^:]+): ", text, re.M))
-    mm = re.search(r"^Not a sign-off\. (Schematic|Extracted|Configured)(?: of ([^;]+))?;", text, re.M)
-    if not statuses or not mm:
+    netlist = rr.netlist_line(text)
+    if not statuses or not netlist:
         raise RecordError(f"{path}: no row lines or no netlist line (garbled, or the run did not finish)")
-    if mm.group(1) == "Schematic" and mm.group(2):
-        return statuses, f"schematics of {mm.group(2)}; every other block from its layout's extraction"
-    return statuses, mm.group(1).lower()
+    kind, blocks = netlist
+    if kind == "schematic" and blocks:
+        return statuses, f"schematics of {blocks}; every other block from its layout's extraction"
+    return statuses, kind
 
 
 def collect(record_dir):
