@@ -234,6 +234,9 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   that part of RV gives about 65 mV more VCM at slow, which the CMFB tail cannot take. Listed in
   signoff/pending. Every other row met at the four crossings; start-up at that crossing is 998 us against
   the 1000 us row.
+- **`make mismatch30` stopped at once when `make crossings` started beside it.** Cause: both ran their
+  `extract` step, and signoff refuses a second extraction into the same folder while one runs. Fix: the
+  outside-CI targets run one at a time, or the second with `make -o extract`.
 
 ## Budgets that moved from the plan, and why
 
