@@ -128,7 +128,7 @@ meaning is at risk), low (cost or clarity).
      - Channel as two ngspice runs side by side (tolerances, a 20 us discarded sample where the level starts
        settled, the extraction's fingers merged); lock bench cut; .ci/run prints wall and CPU time.
      - Channel 14 CPU-minutes a corner at tt (design notes, section CI time of the channel bench); the CI
-       run: 120.2 to 135 CPU-minutes and 18 to 23 minutes of wall time on 8 cores (four CI runs), over the 120-minute aim: listed in signoff/pending with its shares. Open.
+       run: 120.2 to 135 CPU-minutes and 18 to 23 minutes of wall time on 8 cores (five CI runs), over the 120-minute aim: listed in signoff/pending with its shares. Open.
    * - R17
      - levels read core devices by name and noise summed the core's per-device vectors: both stop on the
        extraction, and the VCM fault would end in a crash.

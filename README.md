@@ -160,10 +160,10 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 ## CI time
 
-Four runs of `bash .ci/run` on fresh clones on 8 cores took 18 to 23 minutes of wall time and 120.2 to 135
+Five runs of `bash .ci/run` on fresh clones on 8 cores took 18 to 23 minutes of wall time and 120.2 to 135
 minutes of CPU time (user plus system, children included): 459e473 took 20 and 127, 2f6748f (six signoff
 runs at a time) 23 and 126, 486cc47 (the lock bench started first) 21 and 135, and 753b42a, whose
-configuration is that of the first, 18 and 120.2 (7214 s). The wall time is inside the architecture's aim of 30 minutes; the CPU time is over its
+configuration is that of the first, 18 and 120.2 (7214 s); 4f9e6ee, the same, 19 and 125. The wall time is inside the architecture's aim of 30 minutes; the CPU time is over its
 120 and stands in `signoff/pending`. CI prints both on its last line.
 
 The channel bench takes the largest share, about 50 to 60 CPU-minutes for its three corners. Each corner is

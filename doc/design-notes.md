@@ -211,9 +211,9 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
 - **A looser tolerance in the trim bench was rejected.** With reltol 1e-3 in its decks (tt, slow and fast,
   10 samples each, same seeds) the largest step read up to 7.16 nA and 13 of 30 samples missed the 4 nA row,
   against 2.60 nA at most with the configured 1e-4. The trim bench keeps 1e-4.
-- **CI stays over its CPU aim.** Four fresh-clone CI runs took 127, 126, 135 and 120.2 CPU-minutes (20, 23,
-  21 and 18 minutes of wall time on 8 cores). The second ran six signoff runs at a time and the third started
-  the lock bench first; neither helped, so the fourth ran the first one's configuration again. The channel takes about 50 to
+- **CI stays over its CPU aim.** Five fresh-clone CI runs took 127, 126, 135, 120.2 and 125 CPU-minutes (20,
+  23, 21, 18 and 19 minutes of wall time on 8 cores). The second ran six signoff runs at a time and the third started
+  the lock bench first; neither helped, so the fourth and fifth ran the first one's configuration again. The channel takes about 50 to
   60, trim about 33, lock about 24 and inl about 9. Listed in signoff/pending.
 - **The static transfer and the channel's counts agree** (R15). The 2 % gap at tt came from comparing a
   mismatch sample's static gain (the trim bench's gains at tt spread from 0.984 to 1.051 count/nA over 10
