@@ -112,5 +112,19 @@ let h1 = h[20]
 let f1 = frequency[20]
 echo "at_hz = $&f1"
 echo "gain_1hz_a_per_a = $&h1"
+* DATASHEET CURVE
+* One "curve noise F DENSITY" line a point (Hz, A/rtHz), never "name = value", which is read as a figure.
+* The loop runs in a plot of its own: in noise1, among every device's spectra, a point costs about
+* 30 times as much.
+setplot new
+let fq = noise1.frequency
+let dn = noise1.inoise_spectrum
+let point = 0
+while point lt length(fq)
+  let fp = fq[point]
+  let np = dn[point]
+  echo "curve noise $&fp $&np"
+  let point = point + 1
+end
 .endc
 .end

@@ -87,6 +87,22 @@ let pm_dm = 180 + ph_dm
 let pm_dm = pm_dm - 360*floor((pm_dm+180)/360)
 echo "fc_dm_hz = $&fc_dm"
 echo "pm_dm_deg = $&pm_dm"
+* DATASHEET CURVE
+* Every other point (81 of 161), one "curve dm F GAIN_DB PHASE_DEG" line each, never "name = value",
+* which is read as a figure. The loop runs in a plot of its own: in an ac plot, among every node's
+* vectors, a point costs about 40 times as much.
+setplot new
+let fq = real(ac2.frequency)
+let gain = ac2.gdm
+let phase = ac2.pdm
+let point = 0
+while point lt length(fq)
+  let fp = fq[point]
+  let gp = gain[point]
+  let pp = phase[point]
+  echo "curve dm $&fp $&gp $&pp"
+  let point = point + 2
+end
 * ---------- CM: at the CMFB output ----------
 alterparam avp=0
 alterparam avn=0
@@ -111,5 +127,18 @@ let pm_cm = 180 + ph_cm
 let pm_cm = pm_cm - 360*floor((pm_cm+180)/360)
 echo "fc_cm_hz = $&fc_cm"
 echo "pm_cm_deg = $&pm_cm"
+* DATASHEET CURVE
+setplot new
+let fq = real(ac4.frequency)
+let gain = ac4.gcm
+let phase = ac4.pcm
+let point = 0
+while point lt length(fq)
+  let fp = fq[point]
+  let gp = gain[point]
+  let pp = phase[point]
+  echo "curve cm $&fp $&gp $&pp"
+  let point = point + 2
+end
 .endc
 .end

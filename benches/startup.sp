@@ -72,7 +72,7 @@ foreach c 1 2 3 4 5 6
     alterparam ic3=0
     alterparam ic4=0
     reset
-    save outp outn vcm vmp#branch vmn#branch
+    save outp outn vcm vdda vmp#branch vmn#branch
     tran 1u 2500u 0 2u uic
   else
     * the case's own operating point (its .ic values, then held by .ic: a no-op)
@@ -123,6 +123,34 @@ foreach c 1 2 3 4 5 6
     let isn = is[n]
     echo "ERROR: case $c ends out of window: common mode error $&cmn V, ICP+ICN $&isn A"
     let bad = 1
+  end
+  * DATASHEET CURVE
+  * Case 1 from 0 to twice its settling time (at least 100 us): the first simulated point at or after
+  * each hundredth of that span, one "curve ramp T OUTP OUTN VCM VDDA ICP+ICN" line each, never
+  * "name = value", which is read as a figure.
+  if $c = 1
+    let span = 100u
+    if 2*tl gt span
+      let span = 2*tl
+    end
+    if span gt time[n-1]
+      let span = time[n-1]
+    end
+    let tnext = 0
+    let point = 0
+    while time[point] le span
+      if time[point] ge tnext
+        let tp = time[point]
+        let vp = v(outp)[point]
+        let vn = v(outn)[point]
+        let vc = v(vcm)[point]
+        let vs = v(vdda)[point]
+        let ip = is[point]
+        echo "curve ramp $&tp $&vp $&vn $&vc $&vs $&ip"
+        let tnext = tnext + span/100
+      end
+      let point = point + 1
+    end
   end
 end
 if bad

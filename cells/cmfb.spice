@@ -1,29 +1,16 @@
-* cmfb: output common-mode feedback of the OTA.
-* Sense: a resistive average of OUTP and OUTN, 3.5 MOhm a side (>= 10 Rf: it loads the outputs by
-* under a tenth of Rf), linear over the whole output swing and with the first stage saturated
-* (design review R2); each side is bypassed by 0.2 pF so the sense stays flat past the CM crossover.
-* Error amplifier: lvt PMOS pair with 75 kOhm source resistors (transconductance set mostly by the
-* poly, linear over about +-0.2 V), VCMS against VCM. The VCMS-side drain feeds the NMOS diode VCMFB,
-* whose mirrors are the OTA's first-stage loads (ratio 3): VCMS up -> less diode current -> loads
-* sink less -> A1, A2 up -> output stage sinks more -> outputs down. With both outputs at VDDA the
-* VCMS-side device is off, so are the loads, the keep-alive units lift A1, A2 and the outputs come
-* down: no stuck state. The CM loop closes through the OTA's Miller capacitors (one integrator).
-* Runs (benches/stability.sp, schematic): CM crossover 0.34 / 0.31 / 0.37 MHz, margin 68 / 71 / 64 deg at
-* tt / slow / fast (63 to 72 deg over mismatch seeds 3 and 5 at slow and fast); common-mode error
-* -6 / -4 / -7 mV (benches/levels.sp).
+* cmfb: output common-mode feedback of the OTA
 .subckt cmfb VDDA VSS OUTP OUTN VCM VBP VCMFB
-* sense resistors: res_high_po w=0.35 l=3560, 3.5 MOhm each
+* sense resistors: res_high_po w=0.35 l=3560, 3.5 MOhm each (over 10 Rf)
 XRS1 OUTP VCMS VSS sky130_fd_pr__res_high_po w=0.35 l=3560
 XRS2 OUTN VCMS VSS sky130_fd_pr__res_high_po w=0.35 l=3560
-* sense bypass: MIM 10 x 10 um, 0.2 pF each
+* sense bypass: MIM 10 x 10 um, 0.2 pF each, flat sense past the CM crossover
 XCS1 OUTP VCMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCS2 OUTN VCMS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * tail: two PMOS units (2 uA, see bias)
 XMT CT VBP STC VDDA sky130_fd_pr__pfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 XRT VDDA STC VSS sky130_fd_pr__res_high_po w=2 l=308
-* degeneration: 75 kOhm each (w=1 l=228), 75 mV at 1 uA; sets the CM loop gain (crossover ~0.3 MHz,
-* below the output pole) and leaves the tail >= 130 mV at slow (benches/levels.sp); 100 kOhm left it
-* 100 mV in a mismatch sample, 50 kOhm cost 4 deg of CM margin at fast
+* degeneration: 75 kOhm each (w=1 l=228), 75 mV at 1 uA; sets the CM loop gain (crossover ~0.3 MHz)
+* and leaves the tail >= 130 mV at slow
 XRE1 CT E1 VSS sky130_fd_pr__res_high_po w=1 l=228
 XRE2 CT E2 VSS sky130_fd_pr__res_high_po w=1 l=228
 * error pair: lvt w=8 l=4, 1 uA each: strong enough inversion that its Vsg keeps the drain (the diode,

@@ -1,7 +1,6 @@
-* core: the drawn leaf cell, OTA, its CMFB and the V-I pair
-* VCMFB (the CMFB output) and VLG (the first-stage load gates) are separate ports, joined in frontend,
-* so that the common-mode loop can be broken at the cell's edge once the cell is extracted flat.
+* core: the drawn leaf cell, OTA, CMFB and V-I pair
 .subckt core VDDA VSS INP INN OUTP OUTN SP SN ICP ICN VCM VBP VCMFB VLG
+* VLG is a port of its own, joined to VCMFB in frontend, so the CM loop can be broken at the cell's edge
 XOTA VDDA VSS INP INN OUTP OUTN VLG VBP ota
 XCMFB VDDA VSS OUTP OUTN VCM VBP VCMFB cmfb
 XVI OUTP OUTN SP SN ICP ICN vi_pair

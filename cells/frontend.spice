@@ -1,5 +1,4 @@
-* frontend: the drawn core with its feedback network, V-I degeneration and tails (a level above the leaves)
-* OUTP - OUTN = 2 Rf Iin (+-0.2 V at +-600 nA); ICP = IT + k Iin, ICN = IT - k Iin, k ~8.1
+* frontend: the drawn core with its feedback network, V-I degeneration and tails
 .subckt frontend VDDA VSS INP INN OUTP OUTN ICP ICN VCM VBP
 * the CMFB output drives the first-stage load gates: joined here, outside the drawn core
 XCORE VDDA VSS INP INN OUTP OUTN SP SN ICP ICN VCM VBP VCMFB VCMFB core

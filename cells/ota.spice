@@ -1,12 +1,4 @@
-* ota: fully differential two-stage Miller OTA, lvt PMOS input pair, NMOS common-source output stage.
-* INP up lowers OUTN and raises OUTP (Rf runs OUTN -> INP, OUTP -> INN in frontend).
-* The common mode is set on the first stage's NMOS loads (gate VLG, joined to the CMFB output in frontend); two PMOS
-* keep-alive units feed the first-stage nodes A1, A2, so that with the input pair cut off (inputs
-* pulled to VDDA by a saturated output, design review R2) the loads still hold A1, A2 up when the
-* CMFB turns them off and the output stage pulls the outputs back down.
-* Bias currents (VBP units, see bias): tail 4 uA, keep-alive 2 x 1 uA, output stage 2 x 3 uA.
-* Runs (benches/stability.sp, schematic, with its real loads): DC gain ~78 dB, GBW 3.2 / 2.9 / 3.6 MHz
-* at tt / slow / fast (>= 1.25 MHz, the architecture, section Stability and start-up).
+* ota: fully differential two-stage Miller OTA, lvt PMOS input pair
 .subckt ota VDDA VSS INP INN OUTP OUTN VLG VBP
 * input tail: 4 PMOS units (4 uA)
 XMT CS VBP ST VDDA sky130_fd_pr__pfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32
@@ -20,10 +12,8 @@ XMK1 A1 VBP SK1 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32
 XRK1 VDDA SK1 VSS sky130_fd_pr__res_high_po w=1 l=308
 XMK2 A2 VBP SK2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRK2 VDDA SK2 VSS sky130_fd_pr__res_high_po w=1 l=308
-* first-stage loads, 3 uA each (pair 2 uA + keep-alive 1 uA): nfet w=12 l=8, 6 fingers of the cmfb
-* diode's 2 um finger (ratio 3 by repeated fingers), W/L = 1.5 so Vds,sat stays well under the
-* ~0.45 V that A1, A2 sit at; 33 kOhm (0.1 V) source resistors cut their flicker reaching the input
-* (gm,eff/gm1 ~0.2); gates on VLG
+* first-stage loads, 3 uA each: 6 fingers of the cmfb diode's finger (ratio 3), W/L = 1.5 for
+* Vds,sat well under A1, A2 (~0.45 V); 33 kOhm (0.1 V) source resistors cut their flicker
 XML1 A1 VLG SL1 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
 XRL1 SL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=102
 XML2 A2 VLG SL2 VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48

@@ -13,8 +13,7 @@ XMTP SP VBP STP VDDA sky130_fd_pr__pfet_01v8 w=160 l=8 nf=10 ad=46.40 as=46.40 p
 XRTP VDDA STP VSS sky130_fd_pr__res_high_po w=10 l=308
 XMTN SN VBP STN VDDA sky130_fd_pr__pfet_01v8 w=160 l=8 nf=10 ad=46.40 as=46.40 pd=325.80 ps=325.80
 XRTN VDDA STN VSS sky130_fd_pr__res_high_po w=10 l=308
-* estimated wire loads of the nets between the core and the rest of the channel (labelled): 50 fF on
-* each output and input, 100 fF on each V-I drain (these nets leave the drawn core)
+* estimated wire loads of the nets that leave the drawn core (labelled)
 CWOP OUTP VSS 50f
 CWON OUTN VSS 50f
 CWIP INP VSS 50f

@@ -1,71 +1,24 @@
-* trim_dac: 6-bit binary-weighted current-steering trim DAC, offset binary (code 32 at mid-scale).
-*
-* Function: bit n (TRIMn) has a current source of 2^n units, I_u ~ 18.5 nA; TRIMn high (VDDA) steers it
-* to ICP, low (VSS) to ICN. I(ICP) - I(ICN) = (2 code - 63) I_u, so the input-referred trim is
-* (code - 31.5) I_u / k ~ (code - 31.5) x 2.5 nA with k ~ 7.4 .. 8 (the architecture, section Offset and trim).
-* A higher code raises ICP, RINGP's frequency and CODE. The common part, 63 I_u ~ 1.17 uA, splits
-* between ICP and ICN. ICP, ICN are the ring mirrors' NMOS diode nodes (~0.42 .. 0.6 V).
-*
-* Reference: an nfet_01v8 w=2 l=4 copy of the bench's IREF diode sinks ~1 uA from the DAC's own
-* resistor-degenerated PMOS diode (W_ref = 54 W_u, R_ref = R_u / 54). Every bit source is the same PMOS
-* at the same current density and the same voltage across its source resistor, so
-*   I_n = 2^n I_ref / 54   set by the W ratio and the poly ratio, not by absolute Vt or R.
-*
-* Sizes (reasons):
-*   unit PMOS pfet_01v8 W_u = 7, L = 5 (35 um^2): kit Avt 5.86 mV um -> 1.0 mV a unit. A bit of 2^n units
-*     is one device W = 2^n W_u, nf = 2^n (fingers of W_u), so every bit matches by gate area. W_u = 7 is
-*     the kit's widest bin (W >= 7 um; L in 4..8 um): the model picks its bin by the total W, so smaller
-*     unit fingers put the bits in different bins (a first cut with W_u = 1.5 gave bit weights of 1, 2,
-*     5.05, 7.8, ... units). Weak inversion at 18.5 nA (W/L = 1.4, I/gm ~ 40 mV).
-*   source resistor: 0.1 V at the unit density. Unit segment res_high_po w=0.35 l=180 (~168.5 kOhm,
-*     head included) carries the MSB (592 nA): 0.1 V. Bit n's resistor is 2^(5-n) segments in series
-*     (the LSB: 32 segments, 5.4 MOhm), so every bit sees the same 0.1 V and the poly ratio is a ratio
-*     of identical segments, heads included. The 0.1 V divides the threshold term by ~3.5
-*     (dI/I = dVt / (I/gm + I R)): sigma(I_u)/I_u ~ 0.7 %, so the mid-scale transition (63 units against
-*     each other) has sigma ~ 0.06 I_u; segment mismatch (kit 2.06 %/sqrt(w l) -> 0.26 % a segment,
-*     0.16 % of a bit's current) adds about as much. The largest step limit is 4 nA, ~1.6 I_u.
-*   reference diode: W = 54 W_u (nf = 54), R_ref = 32/54 of a segment (res_high_po w=0.35 l=106.3,
-*     ~99.9 kOhm with its head): same density and same 0.1 V at 1 uA. Its mismatch moves the DAC's gain
-*     (every bit alike), not its steps.
-*   switches: pfet_01v8_lvt W=1 L=0.5 pairs, gate VSS (on) or VDDA (off). The common source X sits one
-*     lvt Vsg above the gate (0.5 .. 0.8 V), at or above ICP/ICN: the on switch is a cascode or a triode
-*     switch, and the source keeps ~0.7 V of Vsd at 1.62 V (a standard-Vt switch would put X near 1.1 V
-*     at tt and squeeze the source at slow). Off: Vsg ~ -1 V, pA or less at 85 C. No current is set here.
-*   inverters: nfet/pfet_01v8 W=0.42 L=0.5, two a bit (complement and true): static levels only,
-*     the TRIM pins see only gates.
-*   bodies: PMOS on VDDA (one n-well), NMOS on VSS.
-* Supply current: 1 uA reference + 1.17 uA units (the architecture, section Power, DAC 2.5 uA).
-*
-* Runs (scratch deck, op at each of the 64 codes, ICP/ICN into the ring_mirror cell with 10 uA each,
-* signoff's ngspice start-up file):
-*   corner   I_u      steps / I_u (no mismatch)   X (MSB, LSB)   VBD
-*   tt       18.62 nA 0.974 .. 1.002              0.66, 0.53 V   0.75 V
-*   slow     18.07 nA 0.982 .. 1.001              0.82, 0.68 V   0.41 V (ss, 1.62 V, -40 C, res high)
-*   fast     19.01 nA 0.972 .. 1.003              0.53, 0.44 V   1.07 V (ff, 1.98 V, 85 C, res low)
-*   mismatch, seeds 1..20 a corner: I_u 16.5 .. 20.3 nA; steps 0.81 .. 1.11 I_u (plain ngspice, whose
-*   draws differ: 0.76 .. 1.19 I_u). The smallest nominal step is the mid-scale one (31 -> 32: the MSB
-*   ~3 % of a unit light against bits 0..4, from the drain voltages of the bits).
-*   In the whole chain (tools/trim_bench.py, 10 mismatch samples at each corner): steps 2.25 .. 2.74 nA,
-*   cover 44 .. 83 nA.
+* trim_dac: 6-bit binary-weighted current-steering trim DAC
 .subckt trim_dac VDDA VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ICP ICN IREF
-* reference: IREF copy (interface: nfet_01v8 w=2 l=4 on IREF sinks ~1 uA)
+* REFERENCE
+* IREF copy (interface: nfet_01v8 w=2 l=4 on IREF sinks ~1 uA)
 XMNREF VBD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * degenerated PMOS reference diode, 54 units (W = 54 x 7), same L as the bit sources
 XMPREF VBD VBD SREF VDDA sky130_fd_pr__pfet_01v8 w=378 l=5 nf=54 ad=109.62 as=109.62 pd=756.58 ps=756.58
 * R_ref = 32/54 of a segment: ~99.9 kOhm, 0.1 V at 1 uA
 XRREF VDDA SREF VSS sky130_fd_pr__res_high_po w=0.35 l=106.3
-* ---- bit 0: 1 unit (18.5 nA), 32 segments in series ----
+* BIT 0: 1 unit (18.5 nA), 32 segments in series
 * switch drive: TB0 = not TRIM0 (gates the ICP switch), TD0 = TRIM0 buffered (gates the ICN switch)
 XMIP0A TB0 TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN0A TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP0B TD0 TB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN0B TD0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* source: 1 x W_u on VBD
+* source: 1 x W_u on VBD; W_u = 7 L = 5 puts every bit in the kit's widest bin, picked by total W
 XMS0 X0 VBD S0 VDDA sky130_fd_pr__pfet_01v8 w=7 l=5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* steering pair: TRIM0 high -> ICP
+* steering pair: TRIM0 high -> ICP; lvt keeps X at 0.5..0.8 V, leaving the source its headroom
 XMSP0 ICP TB0 X0 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN0 ICN TD0 X0 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* source resistor: 32 x segment (w=0.35 l=180)
+* source resistor: 32 x segment (w=0.35 l=180, ~168.5 kOhm), 0.1 V at the unit density
 XR0_1 VDDA R0_1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR0_2 R0_1 R0_2 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR0_3 R0_2 R0_3 VSS sky130_fd_pr__res_high_po w=0.35 l=180
@@ -98,7 +51,7 @@ XR0_29 R0_28 R0_29 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR0_30 R0_29 R0_30 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR0_31 R0_30 R0_31 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR0_32 R0_31 S0 VSS sky130_fd_pr__res_high_po w=0.35 l=180
-* ---- bit 1: 2 units (37 nA), 16 segments in series ----
+* BIT 1: 2 units (37 nA), 16 segments in series
 * switch drive: TB1 = not TRIM1 (gates the ICP switch), TD1 = TRIM1 buffered (gates the ICN switch)
 XMIP1A TB1 TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN1A TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -126,7 +79,7 @@ XR1_13 R1_12 R1_13 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR1_14 R1_13 R1_14 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR1_15 R1_14 R1_15 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR1_16 R1_15 S1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
-* ---- bit 2: 4 units (74 nA), 8 segments in series ----
+* BIT 2: 4 units (74 nA), 8 segments in series
 * switch drive: TB2 = not TRIM2 (gates the ICP switch), TD2 = TRIM2 buffered (gates the ICN switch)
 XMIP2A TB2 TRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN2A TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -146,7 +99,7 @@ XR2_5 R2_4 R2_5 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR2_6 R2_5 R2_6 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR2_7 R2_6 R2_7 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR2_8 R2_7 S2 VSS sky130_fd_pr__res_high_po w=0.35 l=180
-* ---- bit 3: 8 units (148 nA), 4 segments in series ----
+* BIT 3: 8 units (148 nA), 4 segments in series
 * switch drive: TB3 = not TRIM3 (gates the ICP switch), TD3 = TRIM3 buffered (gates the ICN switch)
 XMIP3A TB3 TRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN3A TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -162,7 +115,7 @@ XR3_1 VDDA R3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR3_2 R3_1 R3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR3_3 R3_2 R3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR3_4 R3_3 S3 VSS sky130_fd_pr__res_high_po w=0.35 l=180
-* ---- bit 4: 16 units (296 nA), 2 segments in series ----
+* BIT 4: 16 units (296 nA), 2 segments in series
 * switch drive: TB4 = not TRIM4 (gates the ICP switch), TD4 = TRIM4 buffered (gates the ICN switch)
 XMIP4A TB4 TRIM4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN4A TB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -176,7 +129,7 @@ XMSN4 ICN TD4 X4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29
 * source resistor: 2 x segment (w=0.35 l=180)
 XR4_1 VDDA R4_1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XR4_2 R4_1 S4 VSS sky130_fd_pr__res_high_po w=0.35 l=180
-* ---- bit 5: 32 units (592 nA), 1 segment in series ----
+* BIT 5: 32 units (592 nA), 1 segment in series
 * switch drive: TB5 = not TRIM5 (gates the ICP switch), TD5 = TRIM5 buffered (gates the ICN switch)
 XMIP5A TB5 TRIM5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN5A TB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -4,7 +4,7 @@ Design review table
 Every finding of the reviews of the plan, with its severity, the fix (or the reason for none), the test or
 run that covers it, and its status. The first round (R1 to R12) was held on the plan before any circuit
 existed; S1 is the case of the second review of the plan; R13 to R20 come from the review of the first cut
-against the drawn core, the model and the flow. "Schematic" means the hand-written netlists in ngspice with
+against the drawn core, the model and the flow; RN is the ring-noise item that the first cut left open. "Schematic" means the hand-written netlists in ngspice with
 junction areas and estimated wire loads; "extracted" means the core's layout extracted with its
 capacitance, the rest schematic.
 
@@ -53,8 +53,12 @@ meaning is at risk), low (cost or clarity).
    * - R6
      - A model fitted from the runs it is compared with is blind to faults between blocks.
      - high
-     - Transistor reference from a separate run of the whole analog chain.
-     - Row ``model_gain`` and a circuit fault that moves a model figure. Open: the model is not built.
+     - Model parameters from four block runs, each block loaded by its next stage (front end into the ring
+       mirrors, DAC into the ring mirrors, one ring through its mirror); the transistor reference is a fifth,
+       separate run of the whole analog top from ring periods.
+     - Row ``model_gain`` (bench ``model``): +0.006 / -0.023 / +0.038 % at tt / slow / fast, extracted core.
+       The planted fault ``rings_crossed_at_top`` (ICP and ICN crossed into the rings in the analog top, which
+       no block run contains) reads -200 % and fails the row. Fixed.
    * - R7
      - An offset referred through G0 instead of the corner's own gain reads low.
      - medium
@@ -120,7 +124,7 @@ meaning is at risk), low (cost or clarity).
      - The gap compared a mismatch sample's static gain (trim bench, 0.984 to 1.051 count/nA over 10
        samples at tt) with the nominal channel. Nominal against nominal the two agree.
      - ``inl`` (ring periods at +-600 nA) against ``channel`` (ring frequencies and codes over 1 ms), same
-       corner and netlist: ring frequencies 7.058e-4 / 7.755e-4 / 6.480e-4 a nA against the static 7.055e-4 / 7.755e-4 / 6.482e-4 at tt / slow / fast (within 0.04 %), codes within 0.23 % (a 1 ms sample resolves CODE to about a count and a half at full scale) (CI run, extracted core). Explained.
+       corner and netlist: ring frequencies 7.058e-4 / 7.755e-4 / 6.480e-4 a nA against the static 7.055e-4 / 7.755e-4 / 6.482e-4 at tt / slow / fast (within 0.04 %), codes within 0.23 % (a 1 ms sample resolves CODE to about a count and a half at full scale) (CI run, extracted core). The model's reference is that static transfer: 0.99902 / 1.09806 / 0.91781 count/nA, within 0.25 % of the channel's counted gain (design notes, section Model and its bench). Explained.
    * - R16
      - CI took 31 to 35 minutes of wall time and about 128 CPU-minutes before extraction, the model and the
        flow.
@@ -147,11 +151,22 @@ meaning is at risk), low (cost or clarity).
    * - R19
      - The plan's model equations dropped the DAC's common current and misplaced the signal term.
      - high
-     - The model is written in the circuit's own currents.
-     - Row ``model_gain``. Open: the model is not built (signoff/pending).
+     - The model is written in the circuit's own currents: ICP = IT + 31.5 Iu + (k(Iin) Iin + Ioff/2 +
+       (code - 31.5) Iu), ICN with the bracket negated, F tabulated against the mirror's input current.
+     - Known-answer test of ICP + ICN = 2 IT + 63 Iu in Icarus (tests/test_model.py); row ``model_gain`` at
+       the three corners (see R6). Fixed.
    * - R20
      - The trim bench stopped when its bit weights missed the full-range change by 0.2 steps, which a good
        sample with another seed did.
      - medium
      - The major carries (15/16, 31/32, 47/48) are measured directly; the superposition check only warns.
      - The trim rows at 30 samples a corner with seed 2 (doc/mismatch.md): no sample fails a row; largest step 2.88 nA; the superposition check warned on 4 / 0 / 3 samples at tt / slow / fast and stopped none. Fixed.
+   * - RN
+     - The ring's own inverters add threshold flicker that no bench simulated (the noise row's output is
+       taken after the ring mirrors), estimated at about 7 pA by hand.
+     - medium
+     - The model bench sizes it from .noise of one ring PMOS and NMOS at the ring's current and the ring's
+       sensitivity to a gate shift of each, at every corner, and adds it to the model as frequency noise.
+     - Bench ``model``: ring_noise_pa 6.7 / 5.1 / 8.9 pA and, with the front end, in_total_pa 16.2 / 14.3 /
+       18.6 pA at tt / slow / fast against the 30 pA of the noise row; sndr_db 63.0 / 59.8 / 58.5 dB
+       with both noises in. Fixed.

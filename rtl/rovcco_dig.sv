@@ -1,20 +1,4 @@
-// rovcco_dig: the channel's logic. Two 14-bit Gray counters, one clocked by each ring; a 2-flop sampler
-// of each count on CLK; Gray to binary; each ring's first difference mod 2^14; their sum; and the ratio code
-//
-//     CODE = S0 * (dP - dN) / (dP + dN)     in two's complement with 4 fractional bits (16 LSB = 1 count)
-//
-// which divides out what both rings share (Kcco, supply, temperature, IREF). VALID is high for the CLK cycle
-// of each sample whose SUM lies within +-50% of SUM_NOM and whose rings each count at least SUM_NOM / 8, and
-// only once the sampler holds two samples taken since reset: a stopped ring or a missing IREF never reads as a
-// good sample.
-//
-// S0 = 1416 = 1 / (7.0626e-4 per nA), the ratio (dP - dN)/(dP + dN) per nA that the channel bench measured
-// on the schematic at the typical corner with the current-fed ring (benches/channel.sp), so that the typical
-// gain is G0 = 1 count/nA.
-//
-// Signs: a faster RINGP (positive input current) gives dP > dN and a positive CODE.
-// The counters reset to 16384 - 1500, so every run, short or long, crosses the 14-bit wrap; each ring's
-// difference is taken mod 2^14 before the two are combined.
+// The channel's logic: two ring counters sampled on CLK and the ratio code of their differences.
 
 `timescale 1ns / 1ps
 
@@ -92,8 +76,10 @@ module rovcco_dig #(
     // floor of SUM_NOM / 8 catches one stopped ring, whose code would read full scale inside the SUM window
     localparam logic [W-1:0] RING_LO = W'(SUM_NOM / 8);
 
-    // fill counts the samples held since reset: s2 holds a count after the 2nd edge, last after the 3rd
-    logic [1:0] fill;
+    // fill counts CLK edges since reset: s2 holds a count after the 2nd edge, last after the 3rd. The
+    // counters start two ring edges after release, which may fall after the 1st CLK edge, so the first
+    // difference (edges 1 to 2) can be short: VALID waits for the difference of edges 2 to 3.
+    logic [2:0] fill;
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             last_p <= '0; last_n <= '0; fill <= '0;
@@ -101,10 +87,10 @@ module rovcco_dig #(
         end else begin
             last_p <= bin_p;
             last_n <= bin_n;
-            if (fill != 2'd3) fill <= fill + 2'd1;
+            if (fill != 3'd4) fill <= fill + 3'd1;
             CODE  <= code_sat;
             SUM   <= sum;
-            VALID <= (fill == 2'd3) && (sum >= SUM_LO) && (sum <= SUM_HI) && (d_p >= RING_LO) && (d_n >= RING_LO);
+            VALID <= (fill == 3'd4) && (sum >= SUM_LO) && (sum <= SUM_HI) && (d_p >= RING_LO) && (d_n >= RING_LO);
         end
     end
 endmodule

@@ -1,7 +1,6 @@
+// A W-bit Gray counter clocked by one ring, its output straight from flops.
 `timescale 1ns / 1ps
 
-// A W-bit Gray counter: a binary count and its registered Gray code, so that the output moves one bit a
-// step and comes straight from flops. Reset is asserted at once and released on the ring's own edge.
 module rovcco_gray_counter #(
     parameter int           W    = 14,
     parameter logic [W-1:0] INIT = '0
@@ -12,6 +11,7 @@ module rovcco_gray_counter #(
 );
     logic [1:0]   rst_sync;
     logic [W-1:0] bin;
+    // reset asserted at once, released on the ring's own edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};

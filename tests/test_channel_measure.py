@@ -12,10 +12,6 @@ import measure as m  # noqa: E402
 MeasureError = m.MeasureError
 
 
-def bits(word, n):
-    return [1.0 if (word >> (n - 1 - i)) & 1 else 0.0 for i in range(n)]
-
-
 # ---------------------------------------------------------------- records
 
 def test_read_records_known_answer():
@@ -39,34 +35,6 @@ def test_read_records_refuses_missing_or_garbled(log):
 def test_read_records_refuses_no_text():
     with pytest.raises(MeasureError):
         m.read_records(None, ["p0"])
-
-
-# ---------------------------------------------------------------- words from bits
-
-@pytest.mark.parametrize("word", [0, 1, 9602, 32767, -1, -9602, -32768])
-def test_code_from_bits_known_answer(word):
-    assert m.word_from_bits(bits(word & 0xFFFF, 16), signed=True) == word
-
-
-def test_sum_from_bits_known_answer():
-    assert m.word_from_bits(bits(1441, 15), signed=False) == 1441
-    assert m.word_from_bits(bits(1 << 14, 15), signed=False) == 16384
-
-
-def test_bits_at_real_levels():
-    v = np.array(bits(9602, 16)) * 0.998 + 0.001
-    assert m.word_from_bits(v, signed=True) == 9602
-
-
-@pytest.mark.parametrize("v", [
-    [0.0, 0.5, 1.0],       # a bit between the levels
-    [0.0, -1.0, 1.0],      # a guard value: the measure did not run
-    [],                    # no bits
-    [0.0, float("nan")],
-])
-def test_bits_refuse_garbled_levels(v):
-    with pytest.raises(MeasureError):
-        m.word_from_bits(v, signed=True)
 
 
 # ---------------------------------------------------------------- gain

@@ -1,31 +1,27 @@
-"""The logic's known-answer cases (tests/rtl/tb_rovcco_dig.sv) in Icarus: ratio code, sign, rounding,
-the 14-bit wrap, the SUM and ring windows, no unknown output after reset."""
+"""The logic in Icarus: the signoff logic bench (tools/logic_bench.py) must run clean."""
+
 import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RTL = ["rtl/rovcco_gray_counter.sv", "rtl/rovcco_dig.sv"]
 
 
-def run_bench(tmp_path):
+def test_logic_bench_runs_clean(tmp_path):
     for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is missing: the logic's cases cannot run"
-    vvp = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *RTL, "tests/rtl/tb_rovcco_dig.sv"],
-                   cwd=ROOT, check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(vvp)], cwd=ROOT, check=True, capture_output=True,
-                         text=True, timeout=300).stdout
-    return out
+        assert shutil.which(tool), f"{tool} is missing: the logic bench cannot run"
+    r = subprocess.run([sys.executable, "tools/logic_bench.py", "--work", str(tmp_path)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert re.search(r"^failures = 0$", r.stdout, re.M), r.stdout
+    assert re.search(r"^reset_unknowns = 0$", r.stdout, re.M), r.stdout
 
-
-def test_rtl_cases(tmp_path):
-    out = run_bench(tmp_path)
-    m = re.search(r"^failures = (\d+)$", out, re.M)
-    assert m, "the bench printed no failure count:\n" + out
-    oks = re.findall(r"^ok ", out, re.M)
-    fails = re.findall(r"^FAIL .*$", out, re.M)
-    assert int(m.group(1)) == len(fails), out
-    assert not fails, "\n".join(fails)
-    assert len(oks) == 10, f"expected 10 cases, saw {len(oks)}:\n{out}"
+    # the known-answer cases ran: window edges, ring floors, rounding, the wrap
+    log = (tmp_path / "logic.log").read_text()
+    for case in ("SUM one below its lower edge, 399 and 320", "SUM one above its upper edge, 1081 and 1080",
+                 "ring N one below its floor", "ring P one below its floor", "half-way above zero",
+                 "half-way below zero", "P faster across the wrap", "ring N stopped: valid 0",
+                 "IREF missing: valid 0", "RINGP edge and CLK edge in one time step", "reset across a CLK edge, in reset"):
+        assert re.search(r"^ok   .*" + re.escape(case), log, re.M), f"no passed check for {case!r}"

@@ -70,10 +70,11 @@ def test_range_ends():
     assert got == 63 and res < 0
 
 
-def test_samples_in_flight_after_a_trim_write_are_dropped():
-    # the part applies a trim write two samples late; the dropped samples cover it
-    got, _, _, _ = tp.trim_part(Part(-4.9, lag=2))
-    assert got == 33
+@pytest.mark.parametrize("lag", [2, 3])
+def test_samples_in_flight_after_a_trim_write_are_dropped(lag):
+    # the part applies a trim write two or three samples late; the dropped samples cover it
+    got, res, _, _ = tp.trim_part(Part(-4.9, lag=lag))
+    assert got == 33 and res == pytest.approx(-1.15, abs=0.1)
 
 
 def test_a_few_invalid_samples_are_refused_not_averaged():
@@ -122,3 +123,88 @@ class Garbled(Part):
 def test_garbled_reads_fail(what):
     with pytest.raises(tp.DeadChannel):
         tp.trim_part(Garbled(what))
+
+
+# ---- a part in Icarus: the model of the analog chain with rovcco_dig ----
+
+PARAMS = """# a parameter file as the model bench writes it
+corner 0
+it 1.0e-05
+ioff 2.0e-09
+iu 2.0e-08
+k -6.0e-07 8.0
+k 6.0e-07 8.4
+f 5.0e-06 4.0e+05
+f 1.5e-05 1.1e+06
+"""
+
+
+def test_a_parts_parameters_carry_its_offset_and_unit():
+    # k(0) = 8.2 between the two rows; ioff = 2 nA + 2 x 8.2 x 3 nA = 51.2 nA; iu = 20 nA x 1.05 = 21 nA
+    text, ioff, iu, k0 = tp.part_parameters(PARAMS, 3.0, 1.05)
+    assert k0 == pytest.approx(8.2)
+    assert ioff == pytest.approx(51.2e-9)
+    assert iu == pytest.approx(21e-9)
+    model = tp.read_model_params(text)
+    assert model["ioff"] == pytest.approx(51.2e-9) and model["iu"] == pytest.approx(21e-9)
+    assert model["it"] == 1e-05 and model["k"] == [(-6e-07, 8.0), (6e-07, 8.4)]
+    assert text.count("\nf ") == 2 and text.count("ioff") == 1
+    # a negative offset lowers ioff: 2 nA - 2 x 8.2 x 3 nA = -47.2 nA
+    assert tp.part_parameters(PARAMS, -3.0, 0.95)[1] == pytest.approx(-47.2e-9)
+
+
+@pytest.mark.parametrize("text", [PARAMS.replace("iu 2.0e-08\n", ""), PARAMS.replace("k 6.0e-07 8.4\n", ""),
+                                  PARAMS.replace("iu 2.0e-08", "iu two"), PARAMS + "gain 3\n", ""])
+def test_garbled_model_parameters_fail(text):
+    with pytest.raises(ValueError):
+        tp.part_parameters(text, 1.0, 1.0)
+
+
+def fitted_gain(dev, seen):
+    """counts per nA through the origin over the measured codes, against the part's drawn residuals."""
+    r = np.array([dev.residual_na(c) for c in seen])
+    counts = np.array(list(seen.values()))
+    return float(r @ counts / (r @ r))
+
+
+# seeds 3, 7 and 8 draw +10.0, +0.006 and -8.5 nA with units 0.947, 1.079 and 1.097 of the model's (numpy's
+# PCG64): two far offsets at both ends of the unit's spread, and one half-way between two codes; whatever
+# they draw, each part is judged against its own drawn offset and unit
+@pytest.mark.parametrize("seed", [3, 7, 8])
+def test_a_part_in_icarus_trims_within_one_step(seed):
+    with tp.LogicPart(seed) as dev:
+        assert 0.9 <= dev.unit_ratio <= 1.1
+        code, res, res_na, seen = tp.trim_part(dev)
+    nearest = min(range(64), key=lambda c: abs(dev.residual_na(c)))
+    left = dev.residual_na(code)
+    # the code found nulls the part's own offset: within half a step, and the nearest code but for a tie
+    # within the averaging's error
+    assert abs(left) <= dev.step_na / 2 + 0.05
+    assert abs(left) <= abs(dev.residual_na(nearest)) + 0.1
+    # every code measured lies on the part's line, CODE = G (offset + (code - 31.5) step)
+    gain = fitted_gain(dev, seen)
+    assert 0.765 <= gain <= 1.225
+    for c, counts in seen.items():
+        assert counts == pytest.approx(gain * dev.residual_na(c), rel=0.01, abs=0.2), c
+    assert res == seen[code] and res == pytest.approx(gain * left, abs=0.2)
+    assert res_na == pytest.approx(res / tp.G0_CPN)
+
+
+def test_a_stopped_ring_rejects_the_icarus_part_and_closes_it():
+    with tp.LogicPart(3, dead="ring") as dev:
+        with pytest.raises(tp.DeadChannel, match="VALID low"):
+            tp.trim_part(dev)
+        proc = dev.proc
+    assert proc.poll() is not None
+    assert not os.path.exists(dev.work)
+
+
+@pytest.mark.parametrize("dead", ["ring", "iref"])
+def test_command_exits_3_on_a_dead_icarus_part(dead, capsys):
+    assert tp.main(["--logic-part", "3", "--dead", dead]) == 3
+    assert "dead channel" in capsys.readouterr().err
+
+
+def test_command_trims_an_icarus_part(capsys):
+    assert tp.main(["--logic-part", "8"]) == 0
+    assert capsys.readouterr().out.startswith("trim code ")

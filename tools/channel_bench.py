@@ -1,9 +1,11 @@
-"""channel: the whole channel, transistors and logic, one ngspice process a level, both side by side."""
+"""channel: the whole channel at +-600 nA, one ngspice run a level side by side, its edges replayed into the logic."""
 
 import argparse
 import concurrent.futures
 import os
 import re
+import shutil
+import subprocess
 import sys
 import time
 
@@ -14,7 +16,8 @@ import measure as m  # noqa: E402
 import trim_bench as tb  # noqa: E402
 
 ROOT = tb.ROOT
-VVP = os.path.join(ROOT, "build", "rtl", "rovcco_cosim.vvp")
+RTL = ["rtl/rovcco_gray_counter.sv", "rtl/rovcco_dig.sv", "benches/tb_channel_replay.sv"]
+WAVES = ("clk", "rst_n", "ringp", "ringn")
 I_TEST_NA = 600.0
 CM_TOL = 0.1                            # V, output common mode against VCM
 
@@ -67,19 +70,8 @@ CCLK clk 0 2f
 VRSTS rsts 0 pwl(0 0 {t_rst:g} 0 {t_rst_end:g} {vdd:g})
 RRST rsts rst_n 1k
 CRST rst_n 0 2f
-* the logic by d_cosim, one threshold at VDDA/2 on its inputs
-AIN [clk rst_n ringp ringn] [dclk drst dringp dringn] adcm
-.model adcm adc_bridge(in_low={vth:g} in_high={vth:g})
-ADIG [dclk drst dringp dringn] [dvalid {dsum} {dcode}] rovcco_dig
-* delay = 1 us: an output change (at a CLK edge) is scheduled at once; with the default 1 ns, d_cosim cuts
-* the analog step back to the output time and a later rejected step can take SPICE time behind Icarus time
-.model rovcco_dig d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1u
-AOUT [dvalid {dsum} {dcode}] [valid {sum} {code}] dacm
-.model dacm dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 """
 
-SUM_BITS = [f"s{b}" for b in range(14, -1, -1)]
-CODE_BITS = [f"c{b}" for b in range(15, -1, -1)]
 
 
 def clock_pwl(vdd, edges):
@@ -90,13 +82,10 @@ def clock_pwl(vdd, edges):
     return " ".join(pts)
 
 
-def control(tag, vdd, max_step, powerup, edges):
-    vth = vdd / 2
+def control(tag, max_step, edges, vth):
     ta, tb_ = edges[1], edges[2]
-    reads = {"d": edges[3] + T_READ, "m": edges[4] + T_READ}
     c = ["set num_threads=1",
-         "save v(ringp) v(ringn) v(xdut.outp) v(xdut.outn) v(xdut.vcm) v(valid) " +
-         " ".join(f"v({b})" for b in SUM_BITS + CODE_BITS),
+         "save " + " ".join(f"v({w})" for w in WAVES) + " v(xdut.outp) v(xdut.outn) v(xdut.vcm)",
          f"tran {max_step} {edges[4] + T_TAIL:g} 0 {max_step}",
          "* a measure that does not run leaves its guard value, which no check accepts"]
     # ring periods over the measured window: first edge, tenth edge, then the last whole period in it
@@ -109,17 +98,10 @@ def control(tag, vdd, max_step, powerup, edges):
     for v in ("outp", "outn", "vcm"):
         c += [f"let {v} = -1", f"meas tran {v} avg v(xdut.{v}) from={ta:g} to={tb_:g}"]
     names = ["p0", "pk", "pnp", "n0", "nk", "nnp", "outp", "outn", "vcm"]
-    for key, t in reads.items():
-        for b in ["valid"] + SUM_BITS + CODE_BITS:
-            n = f"{key}_{b}"
-            c += [f"let {n} = -1", f"meas tran {n} find v({b}) at={t:.6g}"]
-            names.append(n)
-    c += ["let valid_rise = -1", "meas tran valid_rise when v(valid)=0.5 rise=1"]
-    names.append("valid_rise")
     c += [f"echo rec {n} $&{n}" for n in names]
-    if powerup:
-        c += ["set wr_singlescale", "set wr_vecnames", f"wrdata {tag}_rings.txt v(ringp) v(ringn)"]
-    c += ["rusage all"]
+    # every accepted time point of the logic's four inputs, for the replay
+    c += ["set wr_singlescale", "set wr_vecnames", f"wrdata {tag}_waves.txt " + " ".join(f"v({w})" for w in WAVES),
+          "rusage all"]
     return c, names
 
 
@@ -136,11 +118,9 @@ def deck(header, netlist, chain, vdd, level, reltol, max_step):
         rail, iref, sensor, t_rst = f"{vdd:g}", "1u", f"{iin:g}", T_RST
     edges = EDGES[level]
     bench = BENCH.format(sensor=sensor, rail=rail, iref=iref, clock=clock_pwl(vdd, edges), t_rst=t_rst,
-                         t_rst_end=t_rst + 10e-9, vdd=vdd, vth=vdd / 2, vvp=VVP,
-                         dsum=" ".join("d" + b for b in SUM_BITS), dcode=" ".join("d" + b for b in CODE_BITS),
-                         sum=" ".join(SUM_BITS), code=" ".join(CODE_BITS))
+                         t_rst_end=t_rst + 10e-9, vdd=vdd)
     tag = f"channel_{level}"
-    ctl, names = control(tag, vdd, max_step, powerup, edges)
+    ctl, names = control(tag, max_step, edges, vdd / 2)
     lines = [f"* channel bench: {level}", header, f".include {netlist}", chain, bench]
     # reltol 1e-3 at a 10 ns step against [spice]'s 1e-4 at 20 ns: the same codes at tt in 60 % of the time;
     # 1e-3 at 20 ns moved CODE by up to 2.6 counts
@@ -152,6 +132,76 @@ def deck(header, netlist, chain, vdd, level, reltol, max_step):
     return tag, "\n".join(lines) + "\n", names
 
 
+# ---------------------------------------------------------------- replay of the edges into the logic
+
+def read_waves(path):
+    """(time, {input: waveform}) from a level's wrdata record of the logic's four inputs."""
+    if not os.path.exists(path):
+        raise m.MeasureError(f"waveform record {path} missing: the simulation did not finish")
+    try:
+        d = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise m.MeasureError(f"garbled waveform record {path}: {e}") from None
+    if d.shape[1] != 1 + len(WAVES) or d.shape[0] < 1000:
+        raise m.MeasureError(f"garbled waveform record {path}: shape {d.shape}")
+    return d[:, 0], {w: d[:, i + 1] for i, w in enumerate(WAVES)}
+
+
+def logic_edges(t, v, level):
+    """(times, new logic values) of every crossing of level, linearly interpolated, alternating by
+    construction, and the logic value at t[0]."""
+    t = m._finite_array(t, "time")
+    v = m._finite_array(v, "waveform")
+    if t.shape != v.shape or np.any(np.diff(t) <= 0):
+        raise m.MeasureError("waveform: time not increasing or not as long as the waveform")
+    high = v >= level
+    i = np.nonzero(high[1:] != high[:-1])[0]
+    frac = (level - v[i]) / (v[i + 1] - v[i])
+    return t[i] + frac * (t[i + 1] - t[i]), high[i + 1].astype(int), int(high[0])
+
+
+def replay_events(t, waves, level, reads):
+    """Lines "TIME_NS NAME VALUE" for the replay testbench, in time order: each input's value at the start,
+    then every edge of the four inputs, and a read of CODE, SUM and VALID at each time in reads {name: s}."""
+    ev = []
+    for w in WAVES:
+        times, values, first = logic_edges(t, waves[w], level)
+        ev.append((0.0, w, first))
+        ev += [(x * 1e9, w, int(b)) for x, b in zip(times, values)]
+    ev += [(x * 1e9, f"read_{name}", 0) for name, x in reads.items()]
+    ev.sort(key=lambda e: e[0])
+    return "".join(f"{x:.6f} {n} {b}\n" for x, n, b in ev)
+
+
+def compile_replay(workdir):
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise tb.BenchError(f"{tool} is missing")
+    vvp = os.path.join(workdir, "replay.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, p) for p in RTL],
+                       capture_output=True, text=True)
+    if r.returncode:
+        raise tb.BenchError(f"iverilog failed: {r.stderr.strip()}")
+    return vvp
+
+
+def replay(vvp, workdir, tag, events):
+    """Run rovcco_dig on the recorded edges: {d_code, d_sum, d_valid, m_..., valid_rise} (valid_rise in s,
+    -1 when VALID never rose)."""
+    ev_path = os.path.join(workdir, f"{tag}_events.txt")
+    with open(ev_path, "w") as f:
+        f.write(events)
+    r = subprocess.run(["vvp", "-n", vvp, f"+events={ev_path}"], capture_output=True, text=True, timeout=300)
+    with open(os.path.join(workdir, f"{tag}_replay.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode or "done" not in r.stdout.split():
+        raise tb.BenchError(f"the replay of {tag} failed (exit {r.returncode}): {(r.stdout + r.stderr)[-300:]}")
+    names = [f"{k}_{q}" for k in ("d", "m") for q in ("code", "sum", "valid")] + ["valid_rise"]
+    rec = m.read_records(r.stdout, names)
+    rec["valid_rise"] = rec["valid_rise"] * 1e-9 if rec["valid_rise"] >= 0 else -1.0
+    return rec
+
+
 def ring_frequency(r, ring, window):
     """Mean frequency over the measured window from the first and the last whole period in it."""
     t0, tk, n = r[f"{ring}0"], r[f"{ring}k"], r[f"{ring}np"]
@@ -160,33 +210,32 @@ def ring_frequency(r, ring, window):
     return (n - 1) / (tk - t0)
 
 
-def level_figures(log_text, names, vdd, edges, wrap):
-    """CODE, SUM and VALID at both reads and the ring frequencies of one level. wrap: the level must carry
-    the faster ring's counter across the 14-bit wrap inside its measured sample (design review R9)."""
+def level_figures(log_text, names, logic, edges, wrap):
+    """CODE, SUM and VALID at both reads (logic: the replay's records) and the ring frequencies of one level.
+    wrap: the level must carry the faster ring's counter across the 14-bit wrap inside its measured sample
+    (design review R9)."""
     r = m.read_records(log_text, names)
     window = (edges[1], edges[2])
     fp, fn = ring_frequency(r, "p", window), ring_frequency(r, "n", window)
     m.check_ring_sum(fp, fn)
     m.check_common_mode(r["outp"], r["outn"], r["vcm"], CM_TOL)
-    out = {"fp": fp, "fn": fn}
+    out = {"fp": fp, "fn": fn, "valid_rise": logic["valid_rise"]}
     for key in ("d", "m"):
-        out[f"valid_{key}"] = m.word_from_bits([r[f"{key}_valid"]], signed=False)
-        out[f"code_{key}"] = m.word_from_bits([r[f"{key}_{b}"] for b in CODE_BITS], signed=True)
-        out[f"sum_{key}"] = m.word_from_bits([r[f"{key}_{b}"] for b in SUM_BITS], signed=False)
-    out["valid_rise"] = r["valid_rise"]
+        for q in ("code", "sum", "valid"):
+            v = logic[f"{key}_{q}"]
+            if v != int(v):
+                raise m.MeasureError(f"{q.upper()} read {v} is not a whole number")
+            out[f"{q}_{key}"] = int(v)
     if wrap and not edges[1] * max(fp, fn) < CNT_WRAP < edges[2] * max(fp, fn):
         raise m.MeasureError(f"no counter crosses the wrap in the measured sample: rings at {fp:.4g} and "
                              f"{fn:.4g} Hz")
     return out
 
 
-def powerup_figures(path, vdd, fig, edges):
+def powerup_figures(t, waves, vdd, fig, edges):
     """When both rings run, when VALID first rises, and when the first VALID code within one count of the
     measured one comes out (s)."""
-    d = np.loadtxt(path, skiprows=1, ndmin=2) if os.path.exists(path) else None
-    if d is None or d.ndim != 2 or d.shape[1] != 3 or d.shape[0] < 1000:
-        raise m.MeasureError(f"power-up record {path} missing or garbled")
-    t, rp, rn = d.T
+    rp, rn = waves["ringp"], waves["ringn"]
     run = max(m.running_since(m.rising_crossings(t, rp, vdd / 2), 1 / fig["fp"]),
               m.running_since(m.rising_crossings(t, rn, vdd / 2), 1 / fig["fn"]))
     rise = fig["valid_rise"]
@@ -217,8 +266,6 @@ def main(argv=None):
         print(f"channel bench: {e.args[0]} is not set (run it through signoff)", file=sys.stderr)
         return 2
     try:
-        if not os.path.exists(VVP):
-            raise tb.BenchError(f"{VVP} is missing (make rtl)")
         header = open(env["SIGNOFF_HEADER"]).read()
         netlist = os.path.abspath(env["SIGNOFF_NETLIST"])
         workdir = os.path.abspath(env["SIGNOFF_DIR"])
@@ -226,18 +273,23 @@ def main(argv=None):
         chain = tb.chain_text(netlist)
         decks = [deck(header, netlist, chain, vdd, level, args.reltol, args.max_step) for level in ("p600", "n600")]
         for tag, _, _ in decks:
-            for f in (f"{tag}.log", f"{tag}_rings.txt"):
+            for f in (f"{tag}.log", f"{tag}_waves.txt", f"{tag}_events.txt", f"{tag}_replay.log"):
                 if os.path.exists(os.path.join(workdir, f)):
                     os.remove(os.path.join(workdir, f))
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             jobs = [pool.submit(tb.run_deck, text, tag, workdir) for tag, text, _ in decks]
             for j in jobs:
                 j.result()
-        fig = {}
+        vvp = compile_replay(workdir)
+        fig, waves = {}, {}
         for (tag, _, names), level in zip(decks, ("p600", "n600")):
             text = open(os.path.join(workdir, f"{tag}.log")).read()
             try:
-                f = level_figures(text, names, vdd, EDGES[level], wrap=level == "n600")
+                t, w = read_waves(os.path.join(workdir, f"{tag}_waves.txt"))
+                waves[level] = (t, w)
+                e = EDGES[level]
+                logic = replay(vvp, workdir, tag, replay_events(t, w, vdd / 2, {"d": e[3] + T_READ, "m": e[4] + T_READ}))
+                f = level_figures(text, names, logic, e, wrap=level == "n600")
                 if not f["valid_m"]:
                     raise m.MeasureError("VALID low at the measured read")
             except m.MeasureError as e:
@@ -248,8 +300,7 @@ def main(argv=None):
                   f"VALID {f['valid_d']} {f['valid_m']}, fP {f['fp'] / 1e6:.5f} MHz, fN {f['fn'] / 1e6:.5f} MHz, "
                   f"{pts} time points in {sec:.0f} s")
         pu = fig["n600"]
-        t_run, t_valid, t_code = powerup_figures(os.path.join(workdir, "channel_n600_rings.txt"), vdd, pu,
-                                                 EDGES["n600"])
+        t_run, t_valid, t_code = powerup_figures(*waves["n600"], vdd, pu, EDGES["n600"])
         gain = m.channel_gain_cpn(fig["p600"]["code_m"], fig["n600"]["code_m"], I_TEST_NA)
         ring_ratio = ((fig["p600"]["fp"] - fig["p600"]["fn"]) / (fig["p600"]["fp"] + fig["p600"]["fn"]) -
                       (pu["fp"] - pu["fn"]) / (pu["fp"] + pu["fn"])) / (2 * I_TEST_NA)

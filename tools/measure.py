@@ -382,21 +382,6 @@ def read_records(text, names):
     return {n: _finite(found[n], f"record {n}") for n in names}
 
 
-def word_from_bits(volts, signed, high=1.0):
-    """Integer from the voltages of a word's bits, most significant first (two's complement when signed).
-    Every level must lie within 20 % of high of 0 or of high: anything between is a garbled read."""
-    v = _finite_array(volts, "bit levels")
-    h = _finite(high, "logic high")
-    if np.any((v > 0.2 * h) & (v < 0.8 * h)) or np.any(v < -0.2 * h) or np.any(v > 1.2 * h):
-        raise MeasureError(f"bit levels not logic levels: {' '.join(f'{x:.3f}' for x in v)}")
-    word = 0
-    for x in v:
-        word = 2 * word + int(x > 0.5 * h)
-    if signed and v[0] > 0.5 * h:
-        word -= 1 << v.size
-    return word
-
-
 def channel_gain_cpn(code_pos, code_neg, i_na=600.0, lsb_per_count=LSB_PER_COUNT):
     """Counts per nA from CODE (in LSB) at +i_na and -i_na. Positive input must read a positive CODE and
     negative input a negative one (design review R8); anything else raises."""

@@ -9,24 +9,31 @@ talks to the part through a small device interface:
                             CODE the 16-bit word (two's complement, 4 fractional bits: 16 LSB = 1 count),
                             SUM the 15-bit ring sum dP + dN, VALID 0 or 1
 
-For each trial code it drops the first samples after the trim write (the first difference in flight
-still holds the old code), keeps the samples with VALID high and SUM within +-50 % of its design value
-(both are checked: a VALID stuck high does not pass a dead channel), and averages CODE. The search is the
-successive approximation of tools/measure.search_code: CODE rises with the trim code, and the code whose
-average lies nearest zero is kept. The search nulls CODE itself, so the part's gain does not move the
-result; the residual is reported in counts, and in nA through the nominal gain G0 = 1 count/nA.
+For each trial code it drops the first three samples after the trim write (CODE after a CLK edge describes
+the counts between the 3rd and the 2nd edge before it, so a write between two edges leaves two samples of
+the old code and one that mixes both), keeps the samples with VALID high and SUM within +-50 % of its
+design value (both are checked: a VALID stuck high does not pass a dead channel), and averages CODE. The
+search is the successive approximation of tools/measure.search_code: CODE rises with the trim code, and
+the code whose average lies nearest zero is kept. The search nulls CODE itself, so the part's gain does
+not move the result; the residual is reported in counts, and in nA through the nominal gain G0 = 1
+count/nA.
 
 A dead channel (a stopped ring, a missing IREF, a stuck common mode: VALID low or SUM out of window) fails
 the part: DeadChannel is raised and the command exits with status 3, never with a code.
 
 Command line: `python3 tools/trim_production.py --simulate OFFSET_NA [--gain G] [--dead ring|iref]` runs the
-procedure on the simulated part below (the interface that a tester's driver implements is the same).
+procedure on the simulated part below, and `--logic-part SEED [--dead ring|iref]` on the real-number model
+of the analog chain with rovcco_dig in Icarus, one part drawn from SEED (the interface that a tester's
+driver implements is the same).
 """
 
 import argparse
 import math
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
@@ -38,7 +45,7 @@ SUM_NOM = m.SUM_NOM            # design value of SUM (the RTL's SUM_NOM)
 SUM_LO, SUM_HI = SUM_NOM * (1 - m.SUM_WINDOW), SUM_NOM * (1 + m.SUM_WINDOW)
 G0_CPN = 1.0                   # nominal conversion gain, counts per nA
 N_AVG = 64                     # samples averaged a code: the first difference leaves <= 2/N counts
-N_DROP = 2                     # samples dropped after each trim write
+N_DROP = 3                     # samples dropped after each trim write: two old, one mixed
 MIN_GOOD = 0.75                # share of the samples that must pass, or the channel is dead
 
 
@@ -166,20 +173,189 @@ class SimulatedPart:
         return [self._sample() for _ in range(n)]
 
 
+# ---------------------------------------------------------------- a part in Icarus
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_PARAMS = os.path.join(ROOT, "model", "params_tt.txt")
+PART_SOURCES = ["rtl/rovcco_gray_counter.sv", "rtl/rovcco_dig.sv", "model/rovcco_model.sv",
+                "benches/tb_rovcco_logic.sv"]
+OFFSET_SIGMA_NA = 4.9          # untrimmed input-referred offset, the rss of the architecture's sources
+UNIT_SPREAD = 0.10             # the part's DAC unit within +-10 % of the model's
+
+
+def read_model_params(text):
+    """it, ioff, iu and the k table (iin, k) of the model's parameter file."""
+    values, k_rows = {}, []
+    for n, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#") or words[0] == "corner":
+            continue
+        try:
+            numbers = [float(w) for w in words[1:]]
+        except ValueError:
+            raise ValueError(f"model parameters, line {n}: {line!r}") from None
+        if words[0] == "k" and len(numbers) == 2:
+            k_rows.append(tuple(numbers))
+        elif words[0] in ("it", "ioff", "iu") and len(numbers) == 1:
+            values[words[0]] = numbers[0]
+        elif words[0] != "f":
+            raise ValueError(f"model parameters, line {n}: {line!r}")
+    if "iu" not in values or values["iu"] <= 0 or len(k_rows) < 2:
+        raise ValueError("model parameters: no DAC unit or no k table")
+    values.setdefault("ioff", 0.0)
+    values["k"] = k_rows
+    return values
+
+
+def k_at_zero(k_rows):
+    """The V-I gain k at zero input, linear between the table's points as the model takes it."""
+    x = np.array([r[0] for r in k_rows])
+    k = np.array([r[1] for r in k_rows])
+    return float(np.interp(0.0, x, k))
+
+
+def part_parameters(text, offset_na, unit_ratio):
+    """One part's copy of the model's parameter file: offset_na (input-referred) added to the model's own
+    offset as ioff += 2 k(0) offset, and the DAC unit scaled by unit_ratio. Returns (text, ioff, iu, k(0))."""
+    model = read_model_params(text)
+    k0 = k_at_zero(model["k"])
+    ioff = model["ioff"] + 2.0 * k0 * offset_na * 1e-9
+    iu = model["iu"] * unit_ratio
+    lines = [line for line in text.splitlines() if line.split()[:1] not in (["ioff"], ["iu"])]
+    lines += [f"ioff {ioff:.9e}", f"iu {iu:.9e}"]
+    return "\n".join(lines) + "\n", ioff, iu, k0
+
+
+class LogicPart:
+    """One part: the real-number model of the analog chain with rovcco_dig, one persistent vvp process
+    (module tb_rovcco_part) driven over its standard input. Its input-referred offset is the model's own
+    plus one drawn from N(0, offset_sigma_na), and its DAC unit the model's times one drawn from
+    U(1 - unit_spread, 1 + unit_spread), both from `seed`; they go into the part's own copy of the
+    parameter file, the offset as the V-I differential offset current ioff = offset x 2 k(0).
+
+    dead = "ring": RINGN held low; "iref": no reference current. Use it in a with-block, or close() it."""
+
+    def __init__(self, seed, params=MODEL_PARAMS, dead=None, offset_sigma_na=OFFSET_SIGMA_NA,
+                 unit_spread=UNIT_SPREAD, work=None):
+        if dead not in (None, "ring", "iref"):
+            raise ValueError(f"dead {dead!r}: the logic part has ring and iref")
+        rng = np.random.default_rng(seed)
+        self.drawn_offset_na = float(rng.normal(0.0, offset_sigma_na))
+        self.unit_ratio = float(rng.uniform(1.0 - unit_spread, 1.0 + unit_spread))
+        with open(params) as f:
+            text, self.ioff, self.iu, self.k0 = part_parameters(f.read(), self.drawn_offset_na, self.unit_ratio)
+        self.offset_na = self.ioff / (2.0 * self.k0) * 1e9      # the part's whole input-referred offset
+        self.step_na = self.iu / self.k0 * 1e9                    # one trim code, input-referred
+
+        self.proc = None
+        self.own_work = work is None
+        self.work = tempfile.mkdtemp(prefix="rovcco_part_") if work is None else work
+        os.makedirs(self.work, exist_ok=True)
+        part_params = os.path.join(self.work, "params.txt")
+        with open(part_params, "w") as f:
+            f.write(text)
+
+        # no with-block closes a part whose start fails: close it here
+        try:
+            vvp = os.path.join(self.work, "part.vvp")
+            r = subprocess.run(["iverilog", "-g2012", "-s", "tb_rovcco_part", f'-DMODEL_PARAMS="{part_params}"',
+                                "-o", vvp] + PART_SOURCES, cwd=ROOT, capture_output=True, text=True)
+            if r.returncode != 0:
+                raise RuntimeError(f"the part's simulation does not compile:\n{r.stdout}{r.stderr}")
+            plusargs = {None: [], "ring": ["+stop_ringn"], "iref": ["+no_iref"]}[dead]
+            self.proc = subprocess.Popen(["vvp", "-n", vvp] + plusargs, cwd=ROOT, stdin=subprocess.PIPE,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            self._expect("ready")
+        except BaseException:
+            self.close()
+            raise
+
+    def residual_na(self, code):
+        """Input-referred offset left at trim code `code`, from the part's drawn offset and unit."""
+        return self.offset_na + (code - 31.5) * self.step_na
+
+    def _line(self):
+        line = self.proc.stdout.readline()
+        if not line:
+            raise RuntimeError(f"the part's simulation ended (status {self.proc.wait()})")
+        return line.strip()
+
+    def _expect(self, want):
+        line = self._line()
+        if line != want:
+            raise RuntimeError(f"the part's simulation answered {line!r}, not {want!r}")
+
+    def _send(self, command):
+        self.proc.stdin.write(command + "\n")
+        self.proc.stdin.flush()
+
+    def set_trim(self, code):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+            raise ValueError(f"trim code {code!r}")
+        self._send(f"trim {code}")
+        self._expect(f"trim {code}")
+
+    def force_zero_input(self):
+        self._send("zero")
+        self._expect("zero")
+
+    def read_samples(self, n):
+        self._send(f"read {n}")
+        samples = []
+        for _ in range(n):
+            words = self._line().split()
+            if len(words) != 4 or words[0] != "sample":
+                raise RuntimeError(f"the part's simulation answered {' '.join(words)!r}, not a sample")
+            # an unknown output bit prints as x or z and reaches the procedure as text, which it refuses
+            samples.append(tuple(int(w) if w.isdigit() else w for w in words[1:]))
+        return samples
+
+    def close(self):
+        if self.proc is not None and self.proc.poll() is None:
+            try:
+                self._send("quit")
+                self.proc.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        if self.proc is not None:
+            for pipe in (self.proc.stdin, self.proc.stdout):
+                pipe.close()
+        if self.own_work:
+            shutil.rmtree(self.work, ignore_errors=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--simulate", type=float, metavar="OFFSET_NA", required=True,
-                    help="trim the simulated part with this input-referred offset (nA)")
+    part = ap.add_mutually_exclusive_group(required=True)
+    part.add_argument("--simulate", type=float, metavar="OFFSET_NA",
+                      help="trim the simulated part with this input-referred offset (nA)")
+    part.add_argument("--logic-part", type=int, metavar="SEED",
+                      help="trim the model with rovcco_dig in Icarus, one part drawn from SEED")
     ap.add_argument("--gain", type=float, default=1.0, help="simulated part's gain, count/nA")
     ap.add_argument("--dead", choices=["ring", "iref", "valid_stuck"], help="simulate a dead channel")
     ap.add_argument("-n", type=int, default=N_AVG, help="samples averaged a code")
     a = ap.parse_args(argv)
-    dev = SimulatedPart(a.simulate, a.gain, dead=a.dead)
+    if a.logic_part is not None:
+        if a.dead == "valid_stuck":
+            ap.error("--dead valid_stuck is a simulated part's fault; the logic part has ring and iref")
+        dev = LogicPart(a.logic_part, dead=a.dead)
+    else:
+        dev = SimulatedPart(a.simulate, a.gain, dead=a.dead)
     try:
         code, res, res_na, seen = trim_part(dev, a.n)
     except DeadChannel as e:
         print(f"trim: dead channel, part rejected: {e}", file=sys.stderr)
         return 3
+    finally:
+        if isinstance(dev, LogicPart):
+            dev.close()
     print(f"trim code {code}, residual {res:+.3f} counts ({res_na:+.2f} nA at G0), {len(seen)} codes tried")
     return 0
 

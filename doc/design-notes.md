@@ -16,6 +16,13 @@ Each design failure met on the way, with its cause and its fix. Newest last with
 - **A stopped ring could read as a good sample.** With one ring stopped, SUM = dP alone can lie inside its
   +-50 % window, and CODE then reads full scale (16 S0) with VALID high. Fix: VALID also needs each ring's
   count to be at least SUM_NOM / 8; an Icarus case covers it.
+- **The first VALID sample after a late reset release was short.** The logic bench, with RST_N released
+  0.5 us before a CLK edge, read code 4045 and SUM 1434 with VALID high where the edges it fed give 4020
+  and 1437. Cause: each Gray counter starts on its third ring edge after release (its reset synchroniser),
+  so when release falls less than two ring periods before a CLK edge, that edge samples a counter that has
+  not started, and the difference of edges 1 to 2 is short by up to two counts a ring. Fix: VALID waits
+  one more edge and first covers edges 2 to 3 (the 5th CLK edge after reset); the case stays in the bench.
+  The channel's power-up now reads its first VALID code at 2.04 ms.
 
 ## Front end (TIA with CMFB, V-I pair, bias and VCM replica)
 
@@ -46,6 +53,11 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   left the CMFB tail at 100 mV in one mismatch sample. Fix: 75 kOhm.
 - **Gain 7.6 with Rdeg = 72 kOhm.** Cause: gm Rdeg is about 9.5, not the planned 22, at 10 uA a device.
   Fix: Rdeg = 68 kOhm, k = 8.1 (budget moved: the architecture's Rdeg of about 76 kOhm assumed gm Rdeg = 22).
+- **The common-mode return ratio starts at -180 degrees** (doc/loop_gain.png). Broken at VCMFB/VLG, T_cm is
+  negative at low frequency (49 dB) and its phase rises towards -90 degrees through its first pole: the loop
+  opened at that point behaves as if it had a right-half-plane pole, which we did not analyse further. The
+  closed loop settles in every start-up case and channel run, and the row's margin is the angle between T
+  and -1 at the 0 dB crossing, as for the differential loop.
 
 ## Trim DAC, trim bench and production procedure
 
@@ -67,6 +79,11 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   start-up file. The same seed and netlist give the same draw at another .temp or supply and across reset.
 - **Changing temperature inside one run (`option temp` and reset) did not give the 27 C currents.** Fix: the
   bench starts a fresh run for each condition, with the same header and seed (same draw).
+- **The production trim averaged a sample from before the write.** Running the procedure against the model
+  and the logic in Icarus (tests/test_trim_production.py) showed that a trim write landing mid-period
+  leaves two old samples and one mixed sample in flight. After a write from code 0 to 63 the third sample
+  read -1.94 counts against +68.9 settled, and with two samples dropped the average read 67.75 counts
+  instead of 68.87 (about 1.1 nA). Fix: three samples are dropped after each write.
 
 ## CCO (ring mirror, rings) and the channel benches
 
@@ -211,6 +228,16 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
 - **A looser tolerance in the trim bench was rejected.** With reltol 1e-3 in its decks (tt, slow and fast,
   10 samples each, same seeds) the largest step read up to 7.16 nA and 13 of 30 samples missed the 4 nA row,
   against 2.60 nA at most with the configured 1e-4. The trim bench keeps 1e-4.
+- **The logic left ngspice** (design review R16). The logic's outputs drive nothing analog, so the bench
+  now records the four logic inputs (CLK, RST_N, RINGP, RINGN) at every accepted time point and replays
+  their VDDA/2 crossings, interpolated as the adc_bridge placed them, into the same RTL in Icarus
+  (benches/tb_channel_replay.sv). At tt on the merged extraction the +600 nA level made 109,394 points
+  in 137 s against 158,392, and both levels took 6.6 CPU-minutes against about 14. CODE read +9628 LSB at
+  +600 nA as with d_cosim and -9596 against -9587 LSB at -600 nA (0.6 count), so the gain moved from 1.00078
+  to 1.00125 count/nA. The d_cosim wrapper was removed.
+- **The lock bench at reltol 3e-4.** For the CPU budget the lock deck now sets reltol 3e-4 (the configured
+  1e-4 elsewhere). track_min read 0.989 / 0.998 / 0.986 at tt / slow / fast against 0.994 / 0.998 / 0.994,
+  and the three corners took 17.8 CPU-minutes side by side against about 24 in CI before.
 - **CI stays over its CPU aim.** Five fresh-clone CI runs took 127, 126, 135, 120.2 and 125 CPU-minutes (20,
   23, 21, 18 and 19 minutes of wall time on 8 cores). The second ran six signoff runs at a time and the third started
   the lock bench first; neither helped, so the fourth and fifth ran the first one's configuration again. The channel takes about 50 to
@@ -219,6 +246,39 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   mismatch sample's static gain (the trim bench's gains at tt spread from 0.984 to 1.051 count/nA over 10
   samples, mean 1.015) with the nominal channel. Nominal against nominal at tt, the static inl transfer
   gives 7.055e-4 a nA, the channel's ring frequencies 7.058e-4 and its codes 7.059e-4.
+
+## Model and its bench
+
+The real-number model (model/rovcco_model.sv) is written in the circuit's own currents. Its parameters come
+from four block runs that the model bench makes at each corner, each block loaded by its next stage: the
+front end swept over +-600 nA with its V-I drains into the two ring mirrors and the DAC's common current
+beside them (IT, Ioff, k(Iin)), the trim DAC into the ring mirrors at codes 32, 0 and 63 (Iu), and one ring
+fed through its mirror, with its own supply filter and the logic's pin as load, at 4 to 18 uA (F). The
+transistor reference is a fifth, separate run of the whole analog top at -600, 0 and +600 nA from ring
+periods, so a slip between blocks reaches the reference and not the model (design review R6).
+
+- **k is not constant.** The front end's k falls from 8.17 at zero input to 8.07 at +-600 nA at tt (1.2 %),
+  so the model keeps it as a table against Iin; the compression is odd-order and shows as the model's
+  third harmonic.
+- **F between table points.** F is interpolated as a power law between points 2 uA apart, which follows
+  the ring's own curvature (f about I^0.91) where a straight line would cut under it.
+- **The ring table ran out of its record at slow.** The 14 to 18 uA points were sized at 0.055 MHz per uA,
+  and the slow ring is slower there, so the 16th edge fell after the run's end. Fix: records sized at
+  0.045 MHz per uA.
+- **Model against transistors.** gain_err_pct reads +0.006 / -0.023 / +0.038 % at tt / slow / fast (runs of
+  `signoff sim` on the merged extraction, 2026-12-23). The static reference gain (0.99902 / 1.09806 /
+  0.91781 count/nA) lies within 0.25 % of the channel's counted gain (1.00125 at tt with the replayed logic;
+  1.10062 and 0.91750 at slow and fast in CI run of 4f9e6ee), inside the 0.5 % that design review R15 asks.
+- **Ring flicker, simulated** (the ring-noise item). The bench takes .noise of one ring PMOS (w=8 l=0.5)
+  and one NMOS (w=4 l=0.5), each a diode at the ring's idle current of 2.65 uA, and the ring's frequency
+  sensitivity to a +-10 mV gate shift of one stage's PMOS and NMOS (0.264 and 0.095 per V at tt), and adds
+  all three stages. Referred to the input through the reference's gain it gives 6.7 / 5.1 / 8.9 pA rms in
+  0.1 to 10 Hz, close to the 7 pA estimated before; with the front end's 14.7 / 13.4 / 16.3 pA the total is
+  16.2 / 14.3 / 18.6 pA against 30.
+- **SNDR.** A 600 nA, 1 Hz tone over 10 s (coherent, 0.1 Hz bins) with both noises added as seeded
+  sequences reads 63.0 / 59.8 / 58.5 dB. The third harmonic (about -63 dBc at tt, doc/sndr_spectrum.png) sets it, not the noise.
+- **Run time.** About 100 s of wall time and 2 CPU-minutes a corner (three ngspice runs side by side, then
+  10 s of model time in Icarus, about 40 s).
 
 ## Crossings
 
@@ -256,5 +316,360 @@ Figures from the schematic runs named in the README's results table (CI run) and
 | noise (pA rms at tt) | OTA 10, V-I 6, tails 6, mirrors 16, DAC 2, rest 3 | OTA 6.5, V-I 1.8, tails 3.2, mirrors 12.6, rest 0.6 (14.7 in all); the ring's own inverters about 7 (a calculation outside any bench); the DAC not simulated | noise bench |
 | noise groups on the extracted core (pA rms at tt) | as above | tails 3.2, mirrors 12.6, feedback network 0.5, core and the rest 6.7 (14.7 in all; 14.7 on the schematic too) | the noise bench takes its groups from the blocks that stay schematic (design review R17) |
 | common-mode margin at fast | at least 55 deg | 62.0 deg on the schematic, 56.6 extracted | the drawn core's 2.54 pF of wiring capacitance |
-| channel bench CPU a corner | 8 minutes | about 14 minutes alone at tt (846 s), 17 to 24 in a CI run | the d_cosim logic's events cost half of each run; the -600 nA level is a 2 ms power-up that must carry the counter wrap at slow |
+| channel bench CPU a corner | 8 minutes | about 7 minutes alone at tt (396 s) | the -600 nA level is a 2 ms power-up that must carry the counter wrap at slow; the logic's edges are replayed in Icarus, which halved the run |
 | lock bench CPU a corner | about 7 minutes (first cut) | about 8 minutes | a 5 ns step is needed to remove the solver's pull between the rings |
+
+## Blocks
+
+Each block's netlist keeps the reason for each size beside its devices. The notes below hold the design
+equations, how the values were chosen and the runs that checked them.
+
+### Bias
+
+The bias cell contains the IREF diode, the PMOS unit reference (VBP) and the VCM replica of the bottom
+chain. It has no self-biased loop, so every current in it is a ratio of the bench's IREF.
+
+The PMOS current unit is the reference of every VBP-gated source in the front end. It is a pfet_01v8 w=16
+l=8 (one finger) with its gate on VBP and its source returned to VDDA through a res_high_po w=1 l=308 (about
+101 kOhm). It carries 1.0 uA, set by the IREF ratio through the NMOS w=2 l=4 sink below the diode. The 0.1 V
+across the source resistor sets the unit current by a poly ratio and halves the PMOS threshold-mismatch
+term. A source of N units is one device w=16N l=8 nf=N and one resistor w=N l=308. The resistor has the same
+squares at N times the width, and w is at least 1 um, where the sheet resistance no longer depends on width,
+so the units match by area.
+
+The VCM replica follows the bottom chain of the architecture (section Levels). Node X sits at the voltage of
+a replica ring-mirror unit plus I*RV, where the replica unit runs at the ring mirror's current density at
+ICTRL = 15.4 uA. VCM is X less the Vsg of an lvt PMOS diode at the V-I device's density at its largest
+current (about 14.6 uA). The condition V(ICTRL, max) <= VCM - swing + Vsg,VI - Vsd,VI then holds with
+Vsd,VI = I*RV - 0.22 V (the swing).
+
+I*RV is 0.38 V. It is made of the 0.22 V swing and 0.16 V for the V-I device's Vsd above its Vsd,sat, which
+the replica's Vsg, taken in moderate inversion, already exceeds. The value was chosen in the levels bench to
+balance the top chain at slow (the CMFB tail) against the bottom chain at fast and 1.62 V.
+
+One PMOS unit (1 uA) feeds X. 0.1 uA leaves through the lvt diode and 0.9 uA through RV and the NMOS
+replica. Because the lvt diode runs at a tenth of the replica's current, VCM's mismatch is about one unit's
+error times 0.38 V plus the lvt diode's own Vt mismatch. A 2:1 split made I*RV the difference of two
+currents and moved VCM by about 35 mV in mismatch runs at slow.
+
+VCM is decoupled by a 40 x 40 um MIM (3.2 pF). The lvt diode at 0.1 uA leaves VCM at about 0.3 MOhm, and
+the gate capacitance of the CMFB pair would couple the common-mode loop's signal into it (3 deg of
+common-mode margin at fast). 3.2 pF holds VCM still above about 0.2 MHz, below the common-mode crossover.
+
+VCM in the levels bench (benches/levels.sp) on the schematic:
+
+| condition | VCM |
+|---|---|
+| slow / tt / fast | 0.395 / 0.531 / 0.631 V |
+| slow at 1.98 V | 0.414 V |
+| fast at 1.62 V | 0.620 V |
+
+Over 5 mismatch seeds at slow and fast, VCM moved by -25 to +4 mV. Every headroom margin was at least 124 mV
+at the three corners and both crossings, and at least 105 mV over those seeds.
+
+### OTA
+
+The OTA is a fully differential two-stage Miller amplifier with an lvt PMOS input pair and an NMOS
+common-source output stage. INP up lowers OUTN and raises OUTP, and Rf runs from OUTN to INP and from OUTP
+to INN in the frontend. The common mode is set on the first stage's NMOS loads, whose gates (VLG) are joined
+to the CMFB output in the frontend.
+
+Two PMOS keep-alive units feed the first-stage nodes A1 and A2. A saturated output can pull the inputs to
+VDDA and cut the input pair off (design review R2). The CMFB then turns the loads off, the keep-alive units
+still hold A1 and A2 up, and the output stage pulls the outputs back down.
+
+Every bias current is made of VBP units (see the bias cell).
+
+| branch | current |
+|---|---|
+| input tail | 4 uA |
+| keep-alive | 2 x 1 uA |
+| output stage | 2 x 3 uA |
+
+The first-stage loads carry 3 uA each (2 uA from the pair and 1 uA from the keep-alive unit). Each is an
+nfet w=12 l=8 made of 6 fingers of the CMFB diode's 2 um finger, so the ratio of 3 comes from repeated
+fingers. W/L = 1.5 keeps Vds,sat well under the ~0.45 V at which A1 and A2 sit. The 33 kOhm source resistors
+(0.1 V) cut the loads' flicker that reaches the input (gm,eff/gm1 ~0.2).
+
+The stability bench (benches/stability.sp) on the schematic, with its real loads, gives a DC gain of about
+78 dB and a GBW of 3.2 / 2.9 / 3.6 MHz at tt / slow / fast, against the 1.25 MHz minimum of the architecture
+(section Stability and start-up).
+
+### CMFB
+
+The CMFB senses the output common mode with a resistive average of OUTP and OUTN, 3.5 MOhm a side. This is
+at least 10 Rf, so it loads the outputs by under a tenth of Rf. The sense is linear over the whole output
+swing and with the first stage saturated (design review R2). Each side is bypassed by 0.2 pF so that the
+sense stays flat past the common-mode crossover.
+
+The error amplifier is an lvt PMOS pair with 75 kOhm source resistors and compares VCMS against VCM. Its
+transconductance is set mostly by the poly, so it is linear over about +-0.2 V. The VCMS-side drain feeds
+the NMOS diode VCMFB, whose mirrors are the OTA's first-stage loads (ratio 3). When VCMS rises, the diode
+carries less current and the loads sink less, so A1 and A2 rise, the output stage sinks more and the outputs
+come down. With both outputs at VDDA the VCMS-side device is off and so are the loads. The keep-alive units
+then lift A1 and A2 and the outputs come down, so there is no stuck state. The common-mode loop closes
+through the OTA's Miller capacitors (one integrator).
+
+The 75 kOhm degeneration (75 mV at 1 uA) sets the common-mode loop gain, with the crossover at about 0.3 MHz,
+below the output pole. It leaves the tail at least 130 mV at slow in the levels bench. 100 kOhm left the tail
+at 100 mV in a mismatch sample, and 50 kOhm cost 4 deg of common-mode margin at fast.
+
+Runs on the schematic (common-mode loop from the stability bench, common-mode error from the levels bench):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| CM crossover (MHz) | 0.34 | 0.31 | 0.37 |
+| CM phase margin (deg) | 68 | 71 | 64 |
+| common-mode error (mV) | -6 | -4 | -7 |
+
+Over mismatch seeds 3 and 5 at slow and fast the margin read 63 to 72 deg. Rounded, the three margins are
+the readings with the loop probes on the OTA's own pins (67.64 / 71.44 / 63.57 deg). The entry on the loop
+probes in the section on the drawn core gives the lower readings at the core's ports, which the rows use.
+
+### V-I pair
+
+The V-I pair is two pfet_01v8_lvt w=400 l=1 (20 fingers of 20 um). Rdeg and the two 10 uA tails are outside
+the cell, in the TIA network. The OUTN-gated device has source SP and drain ICP, so positive Iin lowers OUTN
+and raises ICP. Each device sits in its own n-well tied to its source, because the top chain of the
+architecture (section Levels) has no room for body effect at slow.
+
+At 10 uA a device has a gm of about 0.14 mS (gm Rdeg ~10), and moderate inversion keeps Vsg low for the top
+chain. 400 um^2 a device keeps its Vt mismatch small and its flicker at 1.8 pA rms input-referred from 0.1
+to 10 Hz (noise bench, benches/noise.sp, at tt).
+
+### Core
+
+The core is the drawn leaf cell and contains the OTA, its CMFB and the V-I pair. The CMFB output (VCMFB) and
+the first-stage load gates (VLG) are separate ports of the core and are joined in the frontend, so that the
+common-mode loop can be broken at the cell's edge once the cell is extracted flat.
+
+### TIA network
+
+The TIA network contains the feedback network, the V-I degeneration and the V-I tails around the core. Rf is
+330 kOhm (res_high_po w=1 l=1015, 1 um wide for matching of the gain), and Cf is 50 fF, which puts
+1/(2 pi Rf Cf) at about 9.6 kHz, above the differential crossover (about 3 kHz). Rdeg is about 68 kOhm and,
+with gm Rdeg ~9.5 at 10 uA, gives k ~8.1. Each V-I tail is 10 PMOS units (10 uA) with a 10.1 kOhm source
+resistor. The nets that leave the drawn core carry estimated wire loads of 50 fF on each output and input.
+
+### Frontend
+
+The frontend joins the drawn core to its TIA network, and it joins the CMFB output to the first-stage load
+gates outside the core. Its transfer is
+
+- OUTP - OUTN = 2 Rf Iin (+-0.2 V at +-600 nA),
+- ICP = IT + k Iin and ICN = IT - k Iin, with k ~8.1.
+
+The V-I drains carry 100 fF each of estimated wire load to the ring mirrors and the DAC.
+
+### Trim DAC
+
+The trim DAC is a 6-bit binary-weighted current-steering DAC in offset binary, with code 32 at mid-scale.
+Bit n (TRIMn) has a current source of 2^n units, with I_u ~18.5 nA. TRIMn high (VDDA) steers it to ICP and
+TRIMn low (VSS) to ICN, so
+
+    I(ICP) - I(ICN) = (2 code - 63) I_u
+
+and the input-referred trim is (code - 31.5) I_u / k ~ (code - 31.5) x 2.5 nA, with k ~7.4 to 8 (the
+architecture, section Offset and trim). A higher code raises ICP, RINGP's frequency and CODE. The common
+part, 63 I_u ~1.17 uA, splits between ICP and ICN, which are the ring mirrors' NMOS diode nodes (~0.42 to
+0.6 V).
+
+The reference is an nfet_01v8 w=2 l=4 copy of the bench's IREF diode. It sinks ~1 uA from the DAC's own
+resistor-degenerated PMOS diode (W_ref = 54 W_u, R_ref = R_u / 54). Every bit source is the same PMOS at the
+same current density and with the same voltage across its source resistor, so
+
+    I_n = 2^n I_ref / 54
+
+is set by the W ratio and the poly ratio, not by absolute Vt or R.
+
+The sizes were chosen as follows.
+
+- **Unit PMOS.** pfet_01v8 W_u = 7, L = 5 (35 um^2), which gives 1.0 mV a unit with the kit's Avt of
+  5.86 mV um. A bit of 2^n units is one device W = 2^n W_u with nf = 2^n (fingers of W_u), so every bit
+  matches by gate area. W_u = 7 is the kit's widest bin (W >= 7 um, L from 4 to 8 um). The model picks its
+  bin by the total W, so smaller unit fingers put the bits in different bins (a first cut with W_u = 1.5
+  gave bit weights of 1, 2, 5.05, 7.8, ... units). The unit is in weak inversion at 18.5 nA (W/L = 1.4,
+  I/gm ~40 mV).
+- **Source resistor.** 0.1 V at the unit density. The unit segment is a res_high_po w=0.35 l=180
+  (~168.5 kOhm, head included) and carries the MSB (592 nA) at 0.1 V. Bit n's resistor is 2^(5-n) segments
+  in series (32 segments and 5.4 MOhm for the LSB), so every bit sees the same 0.1 V and the poly ratio is a
+  ratio of identical segments, heads included. The 0.1 V divides the threshold term by ~3.5
+  (dI/I = dVt / (I/gm + I R)), which gives sigma(I_u)/I_u ~0.7 % and a sigma of ~0.06 I_u for the mid-scale
+  transition (63 units against each other). Segment mismatch (kit 2.06 %/sqrt(w l), 0.26 % a segment,
+  0.16 % of a bit's current) adds about as much. The largest step limit is 4 nA, ~1.6 I_u.
+- **Reference diode.** W = 54 W_u (nf = 54) and R_ref = 32/54 of a segment (res_high_po w=0.35 l=106.3,
+  ~99.9 kOhm with its head), so it runs at the same density and with the same 0.1 V at 1 uA. Its mismatch
+  moves the DAC's gain (every bit alike), not its steps.
+- **Switches.** pfet_01v8_lvt W=1 L=0.5 pairs, gate at VSS (on) or VDDA (off). The common source X sits one
+  lvt Vsg above the gate (0.5 to 0.8 V), at or above ICP and ICN, so the on switch is a cascode or a triode
+  switch and the source keeps ~0.7 V of Vsd at 1.62 V. A standard-Vt switch would put X near 1.1 V at tt and
+  squeeze the source at slow. An off switch has a Vsg of about -1 V and leaks pA or less at 85 C. No current
+  is set here.
+- **Inverters.** nfet and pfet_01v8 W=0.42 L=0.5, two a bit (complement and true). They carry static levels
+  only, and the TRIM pins see only gates.
+- **Bodies.** PMOS on VDDA (one n-well), NMOS on VSS.
+
+The supply current is the 1 uA reference plus 1.17 uA of units, against 2.5 uA for the DAC in the
+architecture (section Power).
+
+A scratch deck solved the operating point at each of the 64 codes, with ICP and ICN into the ring_mirror
+cell at 10 uA each and with signoff's ngspice start-up file:
+
+| corner | I_u | steps / I_u (no mismatch) | X (MSB, LSB) | VBD |
+|---|---|---|---|---|
+| tt | 18.62 nA | 0.974 to 1.002 | 0.66, 0.53 V | 0.75 V |
+| slow (ss, 1.62 V, -40 C, res high) | 18.07 nA | 0.982 to 1.001 | 0.82, 0.68 V | 0.41 V |
+| fast (ff, 1.98 V, 85 C, res low) | 19.01 nA | 0.972 to 1.003 | 0.53, 0.44 V | 1.07 V |
+
+With mismatch (seeds 1 to 20 at each corner) I_u spread from 16.5 to 20.3 nA and the steps from 0.81 to
+1.11 I_u. Plain ngspice, whose draws differ, gave steps of 0.76 to 1.19 I_u. The smallest nominal step is
+the mid-scale one (31 to 32), because the MSB is ~3 % of a unit light against bits 0 to 4, from the drain
+voltages of the bits. In the whole chain (tools/trim_bench.py, 10 mismatch samples at each corner) the steps
+read 2.25 to 2.74 nA and the cover 44 to 83 nA.
+
+### Ring mirror
+
+The ring mirror is a 4:1 NMOS current divider between the V-I drain (ICTRL) and one ring (IOUT). ICTRL is
+the drain and gate of four unit devices in parallel, and the V-I pair's drain and the trim DAC's steered
+units land there. IOUT is one unit device on the same gate and sinks ICTRL/4. All five units are the same
+device with the same source resistor, so the ratio is set by repeated identical units (matched by gate area)
+and not by a W ratio. The source resistor of each unit (res_high_po, ~18 kOhm) drops about 0.07 V at
+15.4 uA, under the 0.1 V that the architecture allows (section Levels).
+
+- **Unit.** nfet_01v8_lvt W=80 (16 fingers of 5 um) L=8. The lvt device keeps V(ICTRL) low for the V-I
+  drain (design review R1). With the kit's Avt of 5.5 mV um, 640 um^2 a unit gives 0.22 mV a unit and
+  0.24 mV for the 1:4 pair. W/L = 10 puts the unit in moderate inversion at 2.5 to 3.9 uA.
+- **Source resistor.** res_high_po w=2 l=110 (55 squares, ~17.9 kOhm). It halves the threshold-mismatch
+  term (gm R ~1) and the flicker noise, and w=2 keeps its own mismatch small (2.1 %/sqrt(w l), 0.14 %).
+
+Over 40 samples at tt, at 15.4 uA with IOUT at 1.0 V, the pair mismatch (the ratio IOUT/(ICTRL/4)) has a
+sigma of 0.165 %. The systematic ratio at tt with IOUT at 1.0 V is 1.017. It comes from the drain-voltage
+difference and is common to both rings.
+
+V(ICTRL) from runs of a scratch deck (typical models, no mismatch, IOUT at 1.0 V):
+
+| corner | 10 uA | 15.4 uA |
+|---|---|---|
+| tt | 0.479 V | 0.528 V |
+| slow (ss, 1.62 V, -40 C, res high) | 0.552 V | 0.602 V |
+| fast (ff, 1.98 V, 85 C, res low) | 0.415 V | 0.463 V |
+
+The bottom line of the architecture (section Levels) allows
+V(ICTRL at 15.4 uA) <= VCM - 0.22 + |Vtp,lvt| - 0.1. With the planned VCM this is about 0.64 / 0.76 / 0.63 V
+at tt / slow / fast, which leaves 0.11 / 0.16 / 0.17 V spare.
+
+### Ring
+
+The ring is one current-fed ring oscillator of the pseudo-differential CCO, with its level-shifting buffer.
+ICTRL (the V-I drain plus the trim DAC's share) enters the 4:1 ring mirror. Its output IR = ICTRL/4 (about
+2.65 uA idle, 1.4 to 4 uA over the input range) sinks the whole current of the ring from a virtual ground
+rail VG. There is no current copy inside the ring, and the ring mirror (degenerated, 640 um^2 units,
+0.165 % pair sigma) is the only device that sets the current.
+
+The three inverters sit between VDDA and VG. VG settles where the mean current of the ring equals IR, so
+each period moves the charge N C (VDDA - VG) through the ring and
+
+    f = IR / (N C Vsw),   Vsw = VDDA - V(VG),   N = 3.
+
+Vsw is set by the thresholds of the inverter devices (about 1.0 V at tt, 1.1 V at slow and 0.9 V at fast)
+and does not follow VDDA. Both rings share Vsw and C, so the logic's ratio (dP - dN)/(dP + dN) divides out
+their spread with corner, supply and temperature. Only the P-N difference of Vsw is an offset. Vsw rises a
+little with IR (about 60 mV over 1.4 to 3.9 uA at tt), so f ~ IR^0.91, an even-order term that the ratio
+compresses.
+
+- **Inverters.** nfet W=4 L=0.5 and pfet W=8 L=0.5. They are wide enough that Vsw stays near Vtn + |Vtp|,
+  which keeps V(VG) at or above ~0.5 V at slow for the ring mirror's output. The 2 and 4 um^2 gates (Avt
+  taken as ~5 mV um, so ~3.5 and ~2.5 mV sigma a device) keep the P-N difference of Vsw to a few mV of
+  ~1 V. Their gate capacitance (~50 fF on a node) is small against the MIM, so C is set by the MIM.
+- **VG decoupling.** A 40 x 40 um MIM (~3.2 pF, ~2.8 x the C of a stage) to VDDA holds Vsw against supply
+  ripple. The charge of the edges (C Vsw) ripples VG by about 0.2 V peak to peak. The ripple is periodic
+  and does not change the charge balance that sets f.
+- **Level shift.** N3 swings from VG to VDDA and Q1 from VSS to VDDA. The PMOS is referenced to VDDA and is
+  the same device as a ring PMOS, fully on when N3 = VG (Vsg = Vsw, the ring's own drive) and off when
+  N3 = VDDA. Its load is a small lvt NMOS sink on the ring mirror's gate (ICTRL), W=1 L=8 without a source
+  resistor, ~0.2 uA at idle. The sink caps the crowbar current of the stage and pulls Q1 low in ~10 to
+  40 ns. It sets no frequency, because it delays every edge by the same amount.
+- **Buffers.** L=0.5 in the first plain inverter keeps its crowbar small on the slow falling edge of Q1,
+  and the last inverter drives OUT (~10 fF plus wire).
+
+Scratch runs of this ring alone (ICTRL from a bench current, no mismatch, 10 fF on OUT) at ICTRL = 5.6 /
+10.6 / 15.6 uA (IR = 1.4 / 2.65 / 3.9 uA):
+
+| corner | f | mean V(VG) |
+|---|---|---|
+| tt | 0.41 / 0.72 / 1.03 MHz | 0.87 to 0.81 V |
+| slow | 0.31 / 0.57 / 0.82 MHz | 0.56 to 0.51 V |
+| fast | 0.53 / 0.92 MHz at IR = 1.4 / 2.65 uA, 1.37 MHz at IR = 4.15 uA | not listed |
+
+At slow the lowest point of the ripple on VG is 0.39 V, where the ring mirror's output still has about
+0.3 V of drain-source voltage above its source resistor. At fast the frequency stays under the 2 MHz limit.
+Besides ICTRL, one ring draws IR plus about 0.2 uA for its buffer (2.9 uA idle at tt).
+
+A three-stage ring has no stable DC point. Without any .ic it leaves its operating point by itself (scratch
+run at tt, idle, first OUT edge at 1.8 us). The benches' .ic kick (n1 = 0, n2 = VDDA) pulls VG to 0 at
+t = 0, yet the first whole period after it is within 0.03 % of the steady period (scratch run at tt, idle),
+because the large first edges recharge VG through the inverters at once.
+
+The low-frequency noise of the ring is an estimate from scratch runs at tt. f moves with the thresholds of
+the inverters through Vsw. A 20 mV gate shift on one device moves f by 0.54 % (PMOS) and 0.17 % (NMOS), which
+is 0.27 and 0.083 per V. The gate-referred flicker from 0.1 to 10 Hz, from .noise of one diode-connected
+device at 0.3 to 3 uA, is 12 to 15 uV for the pfet (W=8 L=0.5) and 24 to 26 uV for the nfet (W=4 L=0.5).
+Six independent devices a ring give 7.8e-6 relative a ring and 1.1e-5 for the P-N difference, about
+7 pA rms at the input (IT/2k = 0.625 uA a unit). The noise of the ring mirror, the only current that sets
+f, is in the noise bench.
+
+### CCO
+
+The CCO is pseudo-differential, with two identical rings. ICP drives ring P (RINGP) and ICN drives ring N
+(RINGN), and positive Iin raises ICP and the frequency of RINGP. Each ring has its own supply branch, an RC
+low-pass from VDDA, and its own bias branch (the ring mirror inside the ring cell, which sinks the whole
+current of the current-fed ring), so the rings share only VDDA and VSS. The RC keeps the edge currents of
+the other ring (inverter and buffer edges) off each ring's supply, against injection locking near zero input
+(lock bench, benches/lock.sp).
+
+The filter resistor is a res_high_po w=1 l=12 (~12 squares, ~4 kOhm) and drops ~12 mV at the ring's
+~2.9 uA idle current. The frequency of the current-fed ring does not follow its supply, because
+Vsw = VDP - V(VG) is set by the inverters, so the drop's ~5 mV move over full scale only shifts VG. The
+filter capacitor is a 40 x 40 um MIM (~3.2 pF). With R it puts a pole at ~12 MHz, below the buffer edge rate
+and ~17x the ring frequency, and the ring current itself (starved, ~uA) is drawn smoothly.
+
+### Analog top
+
+The analog top (rovcco) contains bias, frontend, trim_dac and cco.
+
+| pin | function |
+|---|---|
+| VDDA, VSS | analog supply and ground |
+| INP, INN | the sensor (Randles cell) between them, with positive Iin flowing out of the sensor into INP |
+| IREF | 1 uA from the bench into the NMOS diode of the bias cell |
+| TRIM0 to TRIM5 | offset-binary trim code (32 at mid-scale), where a set bit steers its unit to ICP and raises CODE |
+| RINGP, RINGN | rail-to-rail ring outputs to rovcco_dig (positive Iin raises the frequency of RINGP) |
+
+The internal nets are OUTP and OUTN (the TIA outputs), ICP and ICN (the V-I drains and ring-mirror inputs,
+where the DAC units land), VBP (the PMOS unit gate) and VCM (the common-mode reference of the TIA outputs,
+from the bottom-chain replica).
+
+### Logic
+
+The logic (rovcco_dig) has two 14-bit Gray counters (rovcco_gray_counter), one clocked by each ring, and a
+2-flop sampler of each count on CLK. The counts are converted from Gray to binary, each ring's first
+difference is taken mod 2^14, and the two differences give their sum and the ratio code
+
+    CODE = S0 (dP - dN) / (dP + dN)
+
+in two's complement with 4 fractional bits (16 LSB = 1 count). The ratio divides out what both rings share
+(Kcco, supply, temperature, IREF). A faster RINGP (positive input current) gives dP > dN and a positive CODE.
+
+VALID is high for the CLK cycle of each sample whose SUM lies within +-50 % of SUM_NOM and whose rings each
+count at least SUM_NOM / 8, and only once the sampler holds two samples taken since reset. A stopped ring or
+a missing IREF therefore never reads as a good sample.
+
+S0 = 1416 = 1 / (7.0626e-4 per nA), the ratio (dP - dN)/(dP + dN) per nA that the channel bench
+(benches/channel.sp) measured on the schematic at the typical corner with the current-fed ring, so the
+typical gain is G0 = 1 count/nA.
+
+The counters reset to 16384 - 1500, so every run, short or long, crosses the 14-bit wrap. Each ring's
+difference is taken mod 2^14 before the two are combined.
+
+Each Gray counter holds a binary count and its registered Gray code, so the output moves one bit a step and
+comes straight from flops. Its reset is asserted at once and released on the ring's own edge.
