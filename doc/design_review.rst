@@ -37,7 +37,7 @@ meaning is at risk), low (cost or clarity).
      - Kcco ~ 1/(C VDDA): at ff, 1.62 V, 85 C, low C the first difference alone reads 1.26 x typical.
      - high
      - CODE = S0 (dP - dN)/(dP + dN) divides out what the rings share.
-     - Icarus cases of the division (tests/rtl); row ``gain``; the channel's gain at that crossing, ff,
+     - Cases of the division in the logic bench; row ``gain``; the channel's gain at that crossing, ff,
        1.62 V, 85 C, low R and C: 0.950 count/nA, inside the gain row (doc/crossings.md, extracted core).
        Fixed.
    * - R4
@@ -73,7 +73,9 @@ meaning is at risk), low (cost or clarity).
      - No run crosses the 14-bit counter wrap.
      - high
      - Counters reset to 16384 - 1500; each ring's difference taken mod 2^14 before combining.
-     - Every channel run and the Icarus cases cross the wrap. Fixed.
+     - Every channel run crosses the wrap, and so does every case of the logic bench (row ``logic_bench``),
+       which checks each counter's wrap inside a checked sample; the planted fault
+       ``sum_combined_before_wrap`` (the differences combined before the mod 2^14) fails it. Fixed.
    * - R10
      - The start-up row never sees a 3-sigma OTA offset charging the 100 nF double layer.
      - medium
@@ -85,7 +87,9 @@ meaning is at risk), low (cost or clarity).
      - high
      - VALID needs SUM within +-50 % and each ring at least SUM_NOM/8; the trim bench and the production
        procedure exit non-zero outside their windows.
-     - Icarus cases of stopped rings; pytest cases with a stopped ring and a missing IREF. Fixed.
+     - Logic bench cases of a stopped ring and a missing reference (row ``logic_bench``); pytest cases of the
+       production procedure with a stopped ring and a missing IREF, also against the model and the logic in
+       Icarus. Fixed.
    * - R12
      - The channel transients do not fit the CI budget.
      - low
@@ -107,7 +111,7 @@ meaning is at risk), low (cost or clarity).
        from 0 in 10 us, with no .ic anywhere, RST_N released at 15 us and CLK edges from 20 us.
      - ``channel`` prints powerup_rings_us (both rings running), powerup_valid_us (VALID first high) and
        powerup_code_us (the first VALID code within one count of the settled one) at the three corners,
-       extracted core: both rings running by 20.8 / 22.3 / 18.5 us at tt / slow / fast; VALID first high at 2031 us with the sample from 20 us to 1.02 ms (put out three CLK edges later), whose code is 24 to 27 counts from the settled one while the Randles cell settles; the next sample, within one count, out at 2041 us (CI run). Fixed.
+       extracted core: both rings running by 20.8 / 22.3 / 18.5 us at tt / slow / fast; VALID first high at 2040 us, its first valid code being the measured sample from 1.02 to 2.02 ms (CI run of d8dfb44; VALID now waits for the 5th CLK edge after reset, design notes). Fixed.
    * - R14
      - A flat extraction has no OTA output pin, so the stability probes could not stay there.
      - high
@@ -124,15 +128,18 @@ meaning is at risk), low (cost or clarity).
      - The gap compared a mismatch sample's static gain (trim bench, 0.984 to 1.051 count/nA over 10
        samples at tt) with the nominal channel. Nominal against nominal the two agree.
      - ``inl`` (ring periods at +-600 nA) against ``channel`` (ring frequencies and codes over 1 ms), same
-       corner and netlist: ring frequencies 7.058e-4 / 7.755e-4 / 6.480e-4 a nA against the static 7.055e-4 / 7.755e-4 / 6.482e-4 at tt / slow / fast (within 0.04 %), codes within 0.23 % (a 1 ms sample resolves CODE to about a count and a half at full scale) (CI run, extracted core). The model's reference is that static transfer: 0.99902 / 1.09806 / 0.91781 count/nA, within 0.25 % of the channel's counted gain (design notes, section Model and its bench). Explained.
+       corner and netlist: ring frequencies 7.058e-4 / 7.755e-4 / 6.480e-4 a nA against the static 7.055e-4 / 7.755e-4 / 6.482e-4 at tt / slow / fast (within 0.04 %), codes within 0.23 % (a 1 ms sample resolves CODE to about a count and a half at full scale) (CI run, extracted core). The model's reference is that static transfer: 0.99902 / 1.09806 / 0.91781 count/nA, within 0.25 % of the channel's counted gain of 1.00125 / 1.09964 / 0.91870 (CI run of d8dfb44, design notes, section Model and its bench). Explained.
    * - R16
      - CI took 31 to 35 minutes of wall time and about 128 CPU-minutes before extraction, the model and the
        flow.
      - medium
      - Channel as two ngspice runs side by side (tolerances, a 20 us discarded sample where the level starts
-       settled, the extraction's fingers merged); lock bench cut; .ci/run prints wall and CPU time.
-     - Channel 14 CPU-minutes a corner at tt (design notes, section CI time of the channel bench); the CI
-       run: 120.2 to 135 CPU-minutes and 18 to 23 minutes of wall time on 8 cores (five CI runs), over the 120-minute aim: listed in signoff/pending with its shares. Open.
+       settled, the extraction's fingers merged), with the logic's edges replayed in Icarus instead of
+       d_cosim, which halved each run; lock bench at reltol 3e-4; the flow on one core; .ci/run prints wall
+       and CPU time.
+     - CI run of d8dfb44 on a fresh clone with the model, logic and flow benches and four planted faults:
+       23 minutes of wall time on 8 cores and 103 CPU-minutes, inside the 30 and 120 of the architecture
+       (design notes, section CI time of the channel bench). Fixed.
    * - R17
      - levels read core devices by name and noise summed the core's per-device vectors: both stop on the
        extraction, and the VCM fault would end in a crash.

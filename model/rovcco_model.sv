@@ -97,43 +97,39 @@ module rovcco_model #(
         icn      = vi_n + scale * 31.5 * iu - dac_diff;
     end
 
-    // ---- rings: phase advanced half a cycle at the frequency of the moment; an edge each half cycle ----
-    localparam real F_STOPPED = 1.0e3;   // below this a ring is held and looked at again after T_IDLE
-    localparam real T_IDLE    = 1.0e3;   // ns
-
-    real fp, fn, next_p, next_n;
+    // ---- rings ----
+    real fp, fn;
     always @* fp = loaded ? f_of(icp) * (1.0 + noise_p) : 0.0;
     always @* fn = loaded ? f_of(icn) * (1.0 + noise_n) : 0.0;
 
-    // the ideal edge times are kept in real time, so the kernel's 1 ps rounding of each delay never adds up
-    initial begin : ring_p
-        RINGP = 1'b0;
-        wait (loaded);
-        next_p = $realtime;
-        forever begin
-            if (fp < F_STOPPED) begin
-                #(T_IDLE);
-                next_p = $realtime;
-            end else begin
-                next_p = next_p + 0.5e9 / fp;
-                #(next_p - $realtime);
-                RINGP = ~RINGP;
-            end
-        end
-    end
+    rovcco_model_ring u_ring_p (.f(fp), .enable(loaded), .out(RINGP));
+    rovcco_model_ring u_ring_n (.f(fn), .enable(loaded), .out(RINGN));
+endmodule
 
-    initial begin : ring_n
-        RINGN = 1'b0;
-        wait (loaded);
-        next_n = $realtime;
+// One ring's edges: its phase advanced half a cycle at the frequency of the moment, an edge each half cycle.
+module rovcco_model_ring (
+    input  real  f,            // Hz
+    input  logic enable,
+    output logic out
+);
+    localparam real F_STOPPED = 1.0e3;   // below this the ring is held and looked at again after T_IDLE
+    localparam real T_IDLE    = 1.0e3;   // ns
+
+    real next_edge;
+
+    // the ideal edge times are kept in real time, so the kernel's 1 ps rounding of each delay never adds up
+    initial begin
+        out = 1'b0;
+        wait (enable);
+        next_edge = $realtime;
         forever begin
-            if (fn < F_STOPPED) begin
+            if (f < F_STOPPED) begin
                 #(T_IDLE);
-                next_n = $realtime;
+                next_edge = $realtime;
             end else begin
-                next_n = next_n + 0.5e9 / fn;
-                #(next_n - $realtime);
-                RINGN = ~RINGN;
+                next_edge = next_edge + 0.5e9 / f;
+                #(next_edge - $realtime);
+                out = ~out;
             end
         end
     end

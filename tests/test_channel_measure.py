@@ -76,3 +76,21 @@ def test_running_since_a_ring_that_stops_fails():
 def test_running_since_refuses_garbled(t):
     with pytest.raises(MeasureError):
         m.running_since(t, 1e-6)
+
+
+# ---------------------------------------------------------------- wrdata records
+
+def test_load_columns_known_answer_and_refusals(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    d = m.load_columns(str(p), 3, 2, "record")
+    assert d.shape == (2, 3) and d[1, 2] == 4.0
+    with pytest.raises(MeasureError, match="shape"):
+        m.load_columns(str(p), 2, 2, "record")
+    with pytest.raises(MeasureError, match="shape"):
+        m.load_columns(str(p), 3, 3, "record")
+    with pytest.raises(MeasureError, match="missing"):
+        m.load_columns(str(tmp_path / "none.txt"), 3, 1, "record")
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 x 4\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        m.load_columns(str(p), 3, 1, "record")

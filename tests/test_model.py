@@ -206,3 +206,20 @@ def test_params_round_trip_through_the_model(tmp_path):
     p.write_text(text)
     r = run_kat(tmp_path, p)
     assert re.search(r"^failures = 0$", r.stdout, re.M), r.stdout + r.stderr
+
+
+def test_signoff_env_refuses_a_run_outside_signoff(monkeypatch, tmp_path):
+    import trim_bench as tb
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(k, raising=False)
+    with pytest.raises(tb.BenchError, match="SIGNOFF_HEADER"):
+        tb.signoff_env("SIGNOFF_VDD")
+    (tmp_path / "h.spice").write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", ".")
+    with pytest.raises(tb.BenchError, match="SIGNOFF_VDD"):
+        tb.signoff_env("SIGNOFF_VDD")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    header, netlist, workdir, env = tb.signoff_env("SIGNOFF_VDD")
+    assert header == "* tt\n" and os.path.isabs(netlist) and env == {"SIGNOFF_VDD": "1.8"}

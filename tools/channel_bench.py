@@ -136,14 +136,7 @@ def deck(header, netlist, chain, vdd, level, reltol, max_step):
 
 def read_waves(path):
     """(time, {input: waveform}) from a level's wrdata record of the logic's four inputs."""
-    if not os.path.exists(path):
-        raise m.MeasureError(f"waveform record {path} missing: the simulation did not finish")
-    try:
-        d = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise m.MeasureError(f"garbled waveform record {path}: {e}") from None
-    if d.shape[1] != 1 + len(WAVES) or d.shape[0] < 1000:
-        raise m.MeasureError(f"garbled waveform record {path}: shape {d.shape}")
+    d = m.load_columns(path, 1 + len(WAVES), 1000, "waveform record")
     return d[:, 0], {w: d[:, i + 1] for i, w in enumerate(WAVES)}
 
 
@@ -261,14 +254,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     t_start = time.time()
     try:
-        env = {k: os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
-    except KeyError as e:
-        print(f"channel bench: {e.args[0]} is not set (run it through signoff)", file=sys.stderr)
-        return 2
-    try:
-        header = open(env["SIGNOFF_HEADER"]).read()
-        netlist = os.path.abspath(env["SIGNOFF_NETLIST"])
-        workdir = os.path.abspath(env["SIGNOFF_DIR"])
+        header, netlist, workdir, env = tb.signoff_env("SIGNOFF_VDD")
         vdd = float(env["SIGNOFF_VDD"])
         chain = tb.chain_text(netlist)
         decks = [deck(header, netlist, chain, vdd, level, args.reltol, args.max_step) for level in ("p600", "n600")]

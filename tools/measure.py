@@ -10,6 +10,7 @@ channel reads at zero input, i.e. code(0) / gain.
 """
 
 import math
+import os
 import pathlib
 import re
 
@@ -64,6 +65,20 @@ def _finite(x, name):
 
 
 # ---------------------------------------------------------------- ring frequency
+
+def load_columns(path, columns, min_rows, name):
+    """The rows of an ngspice wrdata record (one header line) as an array of `columns` columns. Raises on a
+    missing file, a garbled one, or one with other columns or fewer than min_rows rows."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{name}: {path} missing (the simulation did not finish)")
+    try:
+        d = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise MeasureError(f"{name}: garbled {path}: {e}") from None
+    if d.shape[1] != columns or d.shape[0] < min_rows:
+        raise MeasureError(f"{name}: garbled {path}: shape {d.shape}")
+    return d
+
 
 def rising_crossings(t, v, level):
     """Times at which v crosses level upwards, linearly interpolated between samples."""

@@ -285,15 +285,7 @@ def sensitivity(f_up, f_dn, f0, dv=DELVTO):
 
 def read_spectrum(path, name):
     """(frequency, density) from a wrdata file of one noise spectrum."""
-    if not os.path.exists(path):
-        raise m.MeasureError(f"{name}: {path} missing (the noise run did not finish)")
-    try:
-        d = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise m.MeasureError(f"{name}: garbled {path}: {e}") from None
-    if d.shape[1] != 2 or d.shape[0] < 10:
-        raise m.MeasureError(f"{name}: garbled {path}: shape {d.shape}")
-    f, s = d.T
+    f, s = m.load_columns(path, 2, 10, name).T
     if np.any(np.diff(f) <= 0) or np.any(s <= 0) or not np.all(np.isfinite(s)):
         raise m.MeasureError(f"{name}: {path} is not a rising, positive spectrum")
     return f, s
@@ -390,15 +382,7 @@ def run_model(workdir, params, noise_rows, samples):
 def main():
     t_start = time.time()
     try:
-        env = {k: os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                                          "SIGNOFF_CORNER")}
-    except KeyError as e:
-        print(f"model bench: {e.args[0]} is not set (run it through signoff)", file=sys.stderr)
-        return 2
-    try:
-        header = open(env["SIGNOFF_HEADER"]).read()
-        netlist = os.path.abspath(env["SIGNOFF_NETLIST"])
-        workdir = os.path.abspath(env["SIGNOFF_DIR"])
+        header, netlist, workdir, env = tb.signoff_env("SIGNOFF_VDD", "SIGNOFF_CORNER")
         vdd = float(env["SIGNOFF_VDD"])
         chain = tb.chain_text(netlist)
         for f in ("device_noise_p.txt", "device_noise_n.txt", "input_noise.txt", "model_codes.txt"):

@@ -227,8 +227,12 @@ def load_sndr(folder):
 
 # DRAWING
 
-def caption(fig, kind, bench, corners, folder):
+def finish(plt, fig, kind, bench, corners, folder, out):
+    """Caption naming the netlist, the bench, its corners and the run folder; then the file."""
     fig.text(0.01, 0.01, f"{kind}; {bench} bench at {' / '.join(corners)}; run folder {folder}", fontsize=7)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
 
 
 def draw_inl(plt, data, kind, folder, out):
@@ -245,10 +249,7 @@ def draw_inl(plt, data, kind, folder, out):
     for ax in (ax1, ax2):
         ax.grid(True, alpha=0.3)
         ax.legend(fontsize=8)
-    caption(fig, kind, "inl", data, folder)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(plt, fig, kind, "inl", data, folder, out)
 
 
 def draw_noise(plt, data, kind, folder, out):
@@ -266,10 +267,7 @@ def draw_noise(plt, data, kind, folder, out):
     ax.set_title("input-referred noise density, Randles load")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    caption(fig, kind, "noise", data, folder)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(plt, fig, kind, "noise", data, folder, out)
 
 
 def draw_loop_gain(plt, data, kind, folder, out):
@@ -295,10 +293,7 @@ def draw_loop_gain(plt, data, kind, folder, out):
         mag.legend(fontsize=7)
         for ax in (mag, ph):
             ax.grid(True, which="both", alpha=0.3)
-    caption(fig, kind, "stability", corners, folder)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(plt, fig, kind, "stability", corners, folder, out)
 
 
 def draw_startup(plt, data, kind, folder, out):
@@ -322,10 +317,7 @@ def draw_startup(plt, data, kind, folder, out):
     volts.text(settle_s * 1e6, 0.1, f" settled at {settle_s * 1e6:.1f} us", fontsize=8)
     volts.legend(fontsize=8, loc="center right")
     amps.legend(fontsize=8, loc="lower right")
-    caption(fig, kind, "startup (supply ramp)", ["tt"], folder)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(plt, fig, kind, "startup (supply ramp)", ["tt"], folder, out)
 
 
 def draw_sndr(plt, data, kind, folder, out):
@@ -339,10 +331,7 @@ def draw_sndr(plt, data, kind, folder, out):
     ax.set_ylim(-160, 10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
-    caption(fig, f"model on block runs, {kind.split(',')[0]}", "model", data, folder)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    fig.savefig(out)
-    plt.close(fig)
+    finish(plt, fig, f"model on block runs, {kind.split(',')[0]}", "model", data, folder, out)
 
 
 PLOTS = {

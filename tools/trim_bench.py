@@ -117,6 +117,18 @@ def chain_text(netlist_path):
     return text
 
 
+def signoff_env(*extra):
+    """What signoff hands a command bench: (header text, netlist path, run folder, {SIGNOFF_name: value} of
+    the extra names). Raises BenchError when a variable is missing (a run outside signoff)."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + extra
+    missing = [k for k in names if k not in os.environ]
+    if missing:
+        raise BenchError(f"{missing[0]} is not set (run it through signoff)")
+    header = open(os.environ["SIGNOFF_HEADER"]).read()
+    return (header, os.path.abspath(os.environ["SIGNOFF_NETLIST"]), os.path.abspath(os.environ["SIGNOFF_DIR"]),
+            {k: os.environ[k] for k in extra})
+
+
 def header_at(header_text, temp, vdd):
     """The sample's header (models, corner, seed) with its temperature and supply set to temp, vdd."""
     h, n1 = re.subn(r"^\s*\.temp\s+\S+", f".temp {temp:g}", header_text, flags=re.M | re.I)
@@ -332,14 +344,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     t0 = time.time()
     try:
-        env = {k: os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                          "SIGNOFF_TEMP", "SIGNOFF_VDD")}
-    except KeyError as e:
-        print(f"trim bench: {e.args[0]} is not set (run it through signoff)", file=sys.stderr)
-        return 2
-    try:
-        header = open(env["SIGNOFF_HEADER"]).read()
-        sample = Sample(header, os.path.abspath(env["SIGNOFF_NETLIST"]), os.path.abspath(env["SIGNOFF_DIR"]))
+        header, netlist, workdir, env = signoff_env("SIGNOFF_TEMP", "SIGNOFF_VDD")
+        sample = Sample(header, netlist, workdir)
         temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
         if "--check-draw" in argv:
             a = sample.levels(SEARCH_TEMP, SEARCH_VDD, [(32, 0.0)], "draw_a")[(32, 0.0)]

@@ -242,10 +242,26 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   23, 21, 18 and 19 minutes of wall time on 8 cores). The second ran six signoff runs at a time and the third started
   the lock bench first; neither helped, so the fourth and fifth ran the first one's configuration again. The channel takes about 50 to
   60, trim about 33, lock about 24 and inl about 9. Listed in signoff/pending.
+- **CI inside its budget.** With the logic replayed, the lock bench at reltol 3e-4 and the flow on one core,
+  the CI run of d8dfb44 (model, logic and flow benches and four planted faults added) took 23 minutes of
+  wall time and 103 CPU-minutes.
 - **The static transfer and the channel's counts agree** (R15). The 2 % gap at tt came from comparing a
   mismatch sample's static gain (the trim bench's gains at tt spread from 0.984 to 1.051 count/nA over 10
   samples, mean 1.015) with the nominal channel. Nominal against nominal at tt, the static inl transfer
   gives 7.055e-4 a nA, the channel's ring frequencies 7.058e-4 and its codes 7.059e-4.
+
+## Logic flow
+
+- **Yosys's own reader stopped at the loop in gray2bin.** Fix: the flow reads the SystemVerilog through
+  slang (SYNTH_HDL_FRONTEND = slang).
+- **-noabc made the block larger and slower to route.** With it synthesis gave 5066 cells (38,900 um2) and
+  the whole flow took 23 CPU-minutes; without it 2878 cells (26,200 um2) and about 13 on two cores. The
+  flow keeps ABC.
+- **Hold at fast was 0.067 ns after the 5 % derate** with HOLD_SLACK_MARGIN = 0.1, on the RST_N removal
+  check of an output register, with the input's minimum delay of 0. Fix: a margin of 0.2 ns; the CI run of
+  d8dfb44 reads 0.63 and 0.19 ns of hold slack at slow and fast.
+- **Time.** The router's pin access runs twice, in global and in detailed routing, about 2.6 CPU-minutes
+  each; utilisation and density changed nothing. On one core the flow took 12 minutes in the CI run.
 
 ## Model and its bench
 
@@ -267,8 +283,8 @@ periods, so a slip between blocks reaches the reference and not the model (desig
   0.045 MHz per uA.
 - **Model against transistors.** gain_err_pct reads +0.006 / -0.023 / +0.038 % at tt / slow / fast (runs of
   `signoff sim` on the merged extraction, 2026-12-23). The static reference gain (0.99902 / 1.09806 /
-  0.91781 count/nA) lies within 0.25 % of the channel's counted gain (1.00125 at tt with the replayed logic;
-  1.10062 and 0.91750 at slow and fast in CI run of 4f9e6ee), inside the 0.5 % that design review R15 asks.
+  0.91781 count/nA) lies within 0.25 % of the channel's counted gain (1.00125 / 1.09964 / 0.91870 in the CI
+  run of d8dfb44, logic replayed), inside the 0.5 % that design review R15 asks.
 - **Ring flicker, simulated** (the ring-noise item). The bench takes .noise of one ring PMOS (w=8 l=0.5)
   and one NMOS (w=4 l=0.5), each a diode at the ring's idle current of 2.65 uA, and the ring's frequency
   sensitivity to a +-10 mV gate shift of one stage's PMOS and NMOS (0.264 and 0.095 per V at tt), and adds
@@ -661,11 +677,12 @@ in two's complement with 4 fractional bits (16 LSB = 1 count). The ratio divides
 (Kcco, supply, temperature, IREF). A faster RINGP (positive input current) gives dP > dN and a positive CODE.
 
 VALID is high for the CLK cycle of each sample whose SUM lies within +-50 % of SUM_NOM and whose rings each
-count at least SUM_NOM / 8, and only once the sampler holds two samples taken since reset. A stopped ring or
-a missing IREF therefore never reads as a good sample.
+count at least SUM_NOM / 8, and only from the 5th CLK edge after reset, whose sample (edges 2 to 3) starts
+after both counters have left their reset synchronisers. A stopped ring or a missing IREF therefore never
+reads as a good sample.
 
 S0 = 1416 = 1 / (7.0626e-4 per nA), the ratio (dP - dN)/(dP + dN) per nA that the channel bench
-(benches/channel.sp) measured on the schematic at the typical corner with the current-fed ring, so the
+measured on the schematic at the typical corner with the current-fed ring, so the
 typical gain is G0 = 1 count/nA.
 
 The counters reset to 16384 - 1500, so every run, short or long, crosses the 14-bit wrap. Each ring's
