@@ -222,14 +222,7 @@ def run_deck(text, tag, workdir):
 
 def read_level(path, vdd):
     """Ring frequencies and output common mode from one level's record; raises on anything wrong."""
-    if not os.path.exists(path):
-        raise BenchError(f"missing record {path}: the simulation did not run")
-    try:
-        d = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as e:
-        raise BenchError(f"garbled record {path}: {e}") from None
-    if d.shape[1] != 6 or d.shape[0] < 100:
-        raise BenchError(f"garbled record {path}: shape {d.shape}")
+    d = m.load_columns(path, 6, 100, "level record")
     t, rp, rn, op, on, vcm = d.T
     w = t >= T_SETTLE
     name = os.path.basename(path)
