@@ -14,8 +14,9 @@ XRP1 VDDA SP1 VSS sky130_fd_pr__res_high_po w=1 l=308
 * one PMOS unit into X: 0.1 uA through the lvt diode, 0.9 uA through RV and the NMOS replica
 XMP2 X VBP SP2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRP2 VDDA SP2 VSS sky130_fd_pr__res_high_po w=1 l=308
-* RV: swing + V-I Vsd, 0.38 V at 0.9 uA (res_high_po w=1 l=1284, ~422 kOhm)
-XRV X Y VSS sky130_fd_pr__res_high_po w=1 l=1284
+* RV: swing + V-I Vsd, 0.42 V at 0.9 uA (res_high_po w=1 l=1420, ~467 kOhm); balances the slow top chain
+* against the bottom chain at ss devices with low R
+XRV X Y VSS sky130_fd_pr__res_high_po w=1 l=1420
 * replica ring-mirror unit: ring_mirror's unit is nfet_01v8_lvt w=80 l=8 with 17.9 kOhm at 3.85 uA
 * (15.4 uA / 4); here w=18.7 l=8 (same density at 0.9 uA) and 4.28x the source resistor (w=1 l=233)
 XMR Y Y SR VSS sky130_fd_pr__nfet_01v8_lvt w=18.7 l=8 nf=4 ad=5.42 as=5.42 pd=39.72 ps=39.72

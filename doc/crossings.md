@@ -8,74 +8,74 @@ Before the corners count as closed, each block's shortest bench runs once at the
 
 | Bench | Row | Figure | Limit | Limit from | Status | Run |
 |---|---|---|---|---|---|---|
-| inl | inl | 0.05473 % FSR | at most 1 % FSR | locked | met on the schematic | 1 |
+| inl | inl | 0.04709 % FSR | at most 1 % FSR | locked | met on the schematic | 1 |
 | noise | noise | 13.42 pA rms | at most 30 pA rms | locked | met on the schematic | 1 |
-| stability | pm_dm | 86.58 deg | at least 55 deg | locked | met on the schematic | 1 |
-| stability | pm_cm | 66.46 deg | at least 55 deg | locked | met on the schematic | 1 |
-| startup | startup | 693 us | at most 1000 us | locked | met on the schematic | 1 |
-| levels | levels | 155.2 mV | at least 100 mV | project | met on the schematic | 1 |
-| trim | offset | -0.543 nA (worst of 3 samples, -0.543 to -0.1383) | at least -8 and at most 8 nA | locked | met on the schematic | 5 |
-| trim | trim_cover | 61.79 nA (worst of 3 samples, 61.79 to 63.59) | at least 0 nA | locked | met on the schematic | 5 |
-| trim | trim_step | 2.24 nA (worst of 3 samples, 2.116 to 2.24) | at most 4 nA | locked | met on the schematic | 5 |
+| stability | pm_dm | 85.93 deg | at least 55 deg | locked | met on the schematic | 1 |
+| stability | pm_cm | 66.44 deg | at least 55 deg | locked | met on the schematic | 1 |
+| startup | startup | 663 us | at most 1000 us | locked | met on the schematic | 1 |
+| levels | levels | 198 mV | at least 100 mV | project | met on the schematic | 1 |
+| trim | offset | -0.5183 nA (worst of 3 samples, -0.5183 to -0.1628) | at least -8 and at most 8 nA | locked | met on the schematic | 5 |
+| trim | trim_cover | 61.7 nA (worst of 3 samples, 61.7 to 63.55) | at least 0 nA | locked | met on the schematic | 5 |
+| trim | trim_step | 2.386 nA (worst of 3 samples, 2.132 to 2.386) | at most 4 nA | locked | met on the schematic | 5 |
 
 ## ff devices, 85 C, 1.62 V, res low, cap low (corner fast, vdd=1.62)
 
 | Bench | Row | Figure | Limit | Limit from | Status | Run |
 |---|---|---|---|---|---|---|
-| inl | inl | 0.05098 % FSR | at most 1 % FSR | locked | met on the schematic | 2 |
-| noise | noise | 16.22 pA rms | at most 30 pA rms | locked | met on the schematic | 2 |
-| stability | pm_dm | 99.11 deg | at least 55 deg | locked | met on the schematic | 2 |
-| stability | pm_cm | 56.33 deg | at least 55 deg | locked | met on the schematic | 2 |
-| startup | startup | 809 us | at most 1000 us | locked | met on the schematic | 2 |
-| levels | levels | 124.4 mV | at least 100 mV | project | met on the schematic | 2 |
-| trim | offset | 0.6989 nA (worst of 3 samples, -0.3881 to 0.6989) | at least -8 and at most 8 nA | locked | met on the schematic | 6 |
-| trim | trim_cover | 66.19 nA (worst of 3 samples, 66.19 to 67.9) | at least 0 nA | locked | met on the schematic | 6 |
-| trim | trim_step | 2.46 nA (worst of 3 samples, 2.306 to 2.46) | at most 4 nA | locked | met on the schematic | 6 |
-| channel | function_tt | 0.9503 cpn | at least 0.98 and at most 1.02 cpn | locked | not judged here: the row holds at tt alone | 9 |
-| channel | gain | 0.9503 cpn | at least 0.765 and at most 1.225 cpn | locked | met on the schematic | 9 |
+| inl | inl | 0.05951 % FSR | at most 1 % FSR | locked | met on the schematic | 2 |
+| noise | noise | 16.21 pA rms | at most 30 pA rms | locked | met on the schematic | 2 |
+| stability | pm_dm | 97.07 deg | at least 55 deg | locked | met on the schematic | 2 |
+| stability | pm_cm | 56.24 deg | at least 55 deg | locked | met on the schematic | 2 |
+| startup | startup | 781 us | at most 1000 us | locked | met on the schematic | 2 |
+| levels | levels | 157.9 mV | at least 100 mV | project | met on the schematic | 2 |
+| trim | offset | 0.6943 nA (worst of 3 samples, -0.3815 to 0.6943) | at least -8 and at most 8 nA | locked | met on the schematic | 6 |
+| trim | trim_cover | 66.01 nA (worst of 3 samples, 66.01 to 67.64) | at least 0 nA | locked | met on the schematic | 6 |
+| trim | trim_step | 2.377 nA (worst of 3 samples, 2.325 to 2.377) | at most 4 nA | locked | met on the schematic | 6 |
+| channel | function_tt | 0.9533 cpn | at least 0.98 and at most 1.02 cpn | locked | not judged here: the row holds at tt alone | 9 |
+| channel | gain | 0.9533 cpn | at least 0.765 and at most 1.225 cpn | locked | met on the schematic | 9 |
 
 ## ss devices, -40 C, 1.62 V, res low, cap low (corner ss_rc_low)
 
 | Bench | Row | Figure | Limit | Limit from | Status | Run |
 |---|---|---|---|---|---|---|
-| inl | inl | 0.1568 % FSR | at most 1 % FSR | locked | met on the schematic | 3 |
-| noise | noise | 16.52 pA rms | at most 30 pA rms | locked | met on the schematic | 3 |
-| stability | pm_dm | 102.2 deg | at least 55 deg | locked | met on the schematic | 3 |
-| stability | pm_cm | 57.38 deg | at least 55 deg | locked | met on the schematic | 3 |
-| startup | startup | 998.1 us | at most 1000 us | locked | met on the schematic | 3 |
-| levels | levels | 72.73 mV | at least 100 mV | project | missed on the schematic | 3 |
-| trim | offset | 0.7796 nA (worst of 3 samples, 0.1769 to 0.7796) | at least -8 and at most 8 nA | locked | met on the schematic | 7 |
-| trim | trim_cover | 63.34 nA (worst of 3 samples, 63.34 to 65.24) | at least 0 nA | locked | met on the schematic | 7 |
-| trim | trim_step | 2.38 nA (worst of 3 samples, 2.304 to 2.38) | at most 4 nA | locked | met on the schematic | 7 |
+| inl | inl | 0.1355 % FSR | at most 1 % FSR | locked | met on the schematic | 3 |
+| noise | noise | 16.51 pA rms | at most 30 pA rms | locked | met on the schematic | 3 |
+| stability | pm_dm | 100.1 deg | at least 55 deg | locked | met on the schematic | 3 |
+| stability | pm_cm | 57.3 deg | at least 55 deg | locked | met on the schematic | 3 |
+| startup | startup | 810.4 us | at most 1000 us | locked | met on the schematic | 3 |
+| levels | levels | 103.8 mV | at least 100 mV | project | met on the schematic | 3 |
+| trim | offset | 0.7335 nA (worst of 3 samples, 0.1747 to 0.7335) | at least -8 and at most 8 nA | locked | met on the schematic | 7 |
+| trim | trim_cover | 63.18 nA (worst of 3 samples, 63.18 to 65.17) | at least 0 nA | locked | met on the schematic | 7 |
+| trim | trim_step | 2.297 nA (worst of 3 samples, 2.222 to 2.297) | at most 4 nA | locked | met on the schematic | 7 |
 
 ## ff devices, 85 C, 1.98 V, res high, cap high (corner ff_rc_high)
 
 | Bench | Row | Figure | Limit | Limit from | Status | Run |
 |---|---|---|---|---|---|---|
-| inl | inl | 0.233 % FSR | at most 1 % FSR | locked | met on the schematic | 4 |
+| inl | inl | 0.2225 % FSR | at most 1 % FSR | locked | met on the schematic | 4 |
 | noise | noise | 13.26 pA rms | at most 30 pA rms | locked | met on the schematic | 4 |
-| stability | pm_dm | 82.62 deg | at least 55 deg | locked | met on the schematic | 4 |
-| stability | pm_cm | 65.09 deg | at least 55 deg | locked | met on the schematic | 4 |
-| startup | startup | 585 us | at most 1000 us | locked | met on the schematic | 4 |
-| levels | levels | 184.4 mV | at least 100 mV | project | met on the schematic | 4 |
-| trim | offset | -1.188 nA (worst of 3 samples, -1.188 to -0.6415) | at least -8 and at most 8 nA | locked | met on the schematic | 8 |
-| trim | trim_cover | 65.75 nA (worst of 3 samples, 65.75 to 67.14) | at least 0 nA | locked | met on the schematic | 8 |
-| trim | trim_step | 2.43 nA (worst of 3 samples, 2.335 to 2.43) | at most 4 nA | locked | met on the schematic | 8 |
+| stability | pm_dm | 82.03 deg | at least 55 deg | locked | met on the schematic | 4 |
+| stability | pm_cm | 65.07 deg | at least 55 deg | locked | met on the schematic | 4 |
+| startup | startup | 571 us | at most 1000 us | locked | met on the schematic | 4 |
+| levels | levels | 198.3 mV | at least 100 mV | project | met on the schematic | 4 |
+| trim | offset | -1.111 nA (worst of 3 samples, -1.111 to -0.6434) | at least -8 and at most 8 nA | locked | met on the schematic | 8 |
+| trim | trim_cover | 65.67 nA (worst of 3 samples, 65.67 to 67.12) | at least 0 nA | locked | met on the schematic | 8 |
+| trim | trim_step | 2.447 nA (worst of 3 samples, 2.362 to 2.447) | at most 4 nA | locked | met on the schematic | 8 |
 
 ## Runs
 
 | Run | Command | Schematics | Started | Finished | Exit status |
 |---|---|---|---|---|---|
-| 1 | `signoff sim signoff/rovcco.toml levels stability startup inl noise --corner slow --at vdd=1.98 -j 2 --out build/crossings/slow_1v98/run` | bias, tia_network, trim_dac, ring | 2026-12-23T04:54:09Z | 2026-12-23T04:57:49Z | 0 |
-| 2 | `signoff sim signoff/rovcco.toml levels stability startup inl noise --corner fast --at vdd=1.62 -j 2 --out build/crossings/fast_1v62/run` | bias, tia_network, trim_dac, ring | 2026-12-23T04:54:09Z | 2026-12-23T04:59:19Z | 0 |
-| 3 | `signoff sim crossings/passives.toml levels stability startup inl noise --corner ss_rc_low -j 2 --out build/crossings/ss_rc_low/run` | bias, tia_network, trim_dac, ring | 2026-12-23T04:54:09Z | 2026-12-23T04:58:26Z | 1 |
-| 4 | `signoff sim crossings/passives.toml levels stability startup inl noise --corner ff_rc_high -j 2 --out build/crossings/ff_rc_high/run` | bias, tia_network, trim_dac, ring | 2026-12-23T04:57:49Z | 2026-12-23T05:02:28Z | 0 |
-| 5 | `signoff sim signoff/rovcco.toml trim --corner slow --at vdd=1.98 --samples 3 -j 3 --out build/crossings/slow_1v98_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T04:58:26Z | 2026-12-23T05:00:21Z | 0 |
-| 6 | `signoff sim signoff/rovcco.toml trim --corner fast --at vdd=1.62 --samples 3 -j 3 --out build/crossings/fast_1v62_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T04:59:19Z | 2026-12-23T05:01:11Z | 0 |
-| 7 | `signoff sim crossings/passives.toml trim --corner ss_rc_low --samples 3 -j 3 --out build/crossings/ss_rc_low_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T05:00:21Z | 2026-12-23T05:01:50Z | 0 |
-| 8 | `signoff sim crossings/passives.toml trim --corner ff_rc_high --samples 3 -j 3 --out build/crossings/ff_rc_high_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T05:01:11Z | 2026-12-23T05:03:06Z | 0 |
-| 9 | `signoff sim signoff/rovcco.toml channel --corner fast --at vdd=1.62 --out build/crossings/fast_1v62_channel/run` | tia_network, bias, trim_dac, ring | 2026-12-23T05:01:50Z | 2026-12-23T05:12:42Z | 1 |
+| 1 | `signoff sim signoff/rovcco.toml levels stability startup inl noise --corner slow --at vdd=1.98 -j 2 --out build/crossings/slow_1v98/run` | bias, tia_network, trim_dac, ring | 2026-12-23T10:31:45Z | 2026-12-23T10:34:50Z | 0 |
+| 2 | `signoff sim signoff/rovcco.toml levels stability startup inl noise --corner fast --at vdd=1.62 -j 2 --out build/crossings/fast_1v62/run` | bias, tia_network, trim_dac, ring | 2026-12-23T10:31:45Z | 2026-12-23T10:35:50Z | 0 |
+| 3 | `signoff sim crossings/passives.toml levels stability startup inl noise --corner ss_rc_low -j 2 --out build/crossings/ss_rc_low/run` | bias, tia_network, trim_dac, ring | 2026-12-23T10:31:45Z | 2026-12-23T10:35:05Z | 0 |
+| 4 | `signoff sim crossings/passives.toml levels stability startup inl noise --corner ff_rc_high -j 2 --out build/crossings/ff_rc_high/run` | bias, tia_network, trim_dac, ring | 2026-12-23T10:34:50Z | 2026-12-23T10:37:59Z | 0 |
+| 5 | `signoff sim signoff/rovcco.toml trim --corner slow --at vdd=1.98 --samples 3 -j 3 --out build/crossings/slow_1v98_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T10:35:05Z | 2026-12-23T10:36:19Z | 0 |
+| 6 | `signoff sim signoff/rovcco.toml trim --corner fast --at vdd=1.62 --samples 3 -j 3 --out build/crossings/fast_1v62_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T10:35:50Z | 2026-12-23T10:37:10Z | 0 |
+| 7 | `signoff sim crossings/passives.toml trim --corner ss_rc_low --samples 3 -j 3 --out build/crossings/ss_rc_low_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T10:36:19Z | 2026-12-23T10:37:35Z | 0 |
+| 8 | `signoff sim crossings/passives.toml trim --corner ff_rc_high --samples 3 -j 3 --out build/crossings/ff_rc_high_trim/run` | tia_network, bias, trim_dac, ring | 2026-12-23T10:37:10Z | 2026-12-23T10:38:20Z | 0 |
+| 9 | `signoff sim signoff/rovcco.toml channel --corner fast --at vdd=1.62 --out build/crossings/fast_1v62_channel/run` | tia_network, bias, trim_dac, ring | 2026-12-23T10:37:35Z | 2026-12-23T10:42:04Z | 1 |
 
 ## Rows not met
 
-- ss devices, -40 C, 1.62 V, res low, cap low (corner ss_rc_low): levels missed on the schematic (72.73 mV)
+Every row that these runs measure is met at every crossing.

@@ -304,12 +304,27 @@ periods, so a slip between blocks reaches the reference and not the model (desig
   diode plus I*RV (0.38 V) plus the replica's source-resistor drop (about 69 mV), about 0.45 V of poly
   drop in all, of which only the part that matches the swing Rf*Iin (0.2 V) cancels. The rest follows
   the resistor corner: VCM reads 276 mV at low R against 395 mV at high R, and the margin moves by 62 mV.
-  Not mended. A mend needs an allowance (0.18 V of the 0.38 V) that does not scale with R, without
+  A mend was thought to need an allowance (0.18 V of the 0.38 V) that does not scale with R, without
   raising VCM at slow, where the out_n margin (134.6 mV) and the CMFB tail's (147.0 mV) leave a window of
-  about +-6 mV. A hand estimate (not simulated) of an NMOS in triode with its gate on VDDA in place of
-  that part of RV gives about 65 mV more VCM at slow, which the CMFB tail cannot take. Listed in
-  signoff/pending. Every other row met at the four crossings; start-up at that crossing is 998 us against
+  about +-6 mV (an estimate that the attempts below show wrong). A hand estimate (not simulated) of an NMOS in triode with its gate on VDDA in place of
+  that part of RV gives about 65 mV more VCM at slow, which the CMFB tail cannot take. Every other row met at the four crossings; start-up at that crossing is 998 us against
   the 1000 us row.
+- **The passives crossing mended by a longer RV** (levels bench at tt, slow, fast, slow at 1.98 V, fast at
+  1.62 V and both passives crossings, schematic of bias with the extracted core). slow and ss_rc_low share
+  devices, temperature and supply and differ only in R, so VCM there is a + b r with r the resistor corner,
+  and each margin moved with VCM about one to one. The slow CMFB tail left +46 mV of room for VCM and the
+  crossing's output NMOS needed +27 mV; a longer RV raises VCM 1.3 times more at high R than at low R, so it
+  fits that window.
+
+  | attempt | RV (w=1) | VCM slow / ss_rc_low | least margin slow | least margin ss_rc_low |
+  |---|---|---|---|---|
+  | before | l=1284 (0.38 V) | 395 / 276 mV | 136 mV (output NMOS) | 72.7 mV (output NMOS) |
+  | 1 | l=1387 | 426 / 300 mV | 115.7 mV (CMFB tail) | 96.2 mV (output NMOS) |
+  | 2 | l=1420 (0.42 V) | 436 / 308 mV | 105.9 mV (CMFB tail) | 103.8 mV (output NMOS) |
+
+  RV is now l=1420. The least margin at the locked corners fell from 134.1 to 105.9 mV (slow), so the
+  levels row is met with about 6 mV to spare at slow and 4 mV at the crossing. The stability, noise, power
+  and start-up rows stayed met at the three corners (pm_cm 56.5 deg at fast, start-up 769 us at fast).
 - **`make mismatch30` stopped at once when `make crossings` started beside it.** Cause: both ran their
   `extract` step, and signoff refuses a second extraction into the same folder while one runs. Fix: the
   outside-CI targets run one at a time, or the second with `make -o extract`.
@@ -321,7 +336,7 @@ Figures from the schematic runs named in the README's results table (CI run) and
 | budget | plan (the architecture) | now | reason |
 |---|---|---|---|
 | Rdeg | about 76 kOhm (gm Rdeg about 22) | 68 kOhm | the V-I devices give gm Rdeg of about 9.5 at 10 uA; k = 8.1 needs the lower Rdeg |
-| VCM at slow / tt / fast | 0.40 / 0.50 / 0.70 V | 0.395 / 0.531 / 0.631 V | from the replica as built; every level margin is at least 134 mV at the corners (levels bench) |
+| VCM at slow / tt / fast | 0.40 / 0.50 / 0.70 V | 0.436 / 0.571 / 0.667 V | from the replica as built, RV l=1420; every level margin is at least 105.9 mV at the corners and 103.8 mV at the crossings (levels bench) |
 | OTA + CMFB current | 12 uA | 14 uA | two 1 uA keep-alive units hold the first-stage nodes up when the input pair is cut off (design review R2) |
 | IREF and bias | 3 uA + 1 uA replica | about 2 uA | one unit feeds the replica; the rest are mirrors |
 | rings and buffers | 10 uA | about 6 uA for both rings | the current-fed ring draws its mirror's current plus about 0.2 uA for its first buffer |
@@ -359,29 +374,31 @@ ICTRL = 15.4 uA. VCM is X less the Vsg of an lvt PMOS diode at the V-I device's 
 current (about 14.6 uA). The condition V(ICTRL, max) <= VCM - swing + Vsg,VI - Vsd,VI then holds with
 Vsd,VI = I*RV - 0.22 V (the swing).
 
-I*RV is 0.38 V. It is made of the 0.22 V swing and 0.16 V for the V-I device's Vsd above its Vsd,sat, which
-the replica's Vsg, taken in moderate inversion, already exceeds. The value was chosen in the levels bench to
-balance the top chain at slow (the CMFB tail) against the bottom chain at fast and 1.62 V.
+I*RV is 0.42 V. It is made of the 0.22 V swing and 0.20 V for the V-I device's Vsd above its Vsd,sat, which
+the replica's Vsg, taken in moderate inversion, already exceeds. It was first 0.38 V, chosen in the levels
+bench to balance the top chain at slow (the CMFB tail) against the bottom chain at fast and 1.62 V; 0.42 V
+balances the same top chain against the output NMOS at ss devices with low R (section Crossings).
 
 One PMOS unit (1 uA) feeds X. 0.1 uA leaves through the lvt diode and 0.9 uA through RV and the NMOS
 replica. Because the lvt diode runs at a tenth of the replica's current, VCM's mismatch is about one unit's
-error times 0.38 V plus the lvt diode's own Vt mismatch. A 2:1 split made I*RV the difference of two
+error times 0.42 V plus the lvt diode's own Vt mismatch. A 2:1 split made I*RV the difference of two
 currents and moved VCM by about 35 mV in mismatch runs at slow.
 
 VCM is decoupled by a 40 x 40 um MIM (3.2 pF). The lvt diode at 0.1 uA leaves VCM at about 0.3 MOhm, and
 the gate capacitance of the CMFB pair would couple the common-mode loop's signal into it (3 deg of
 common-mode margin at fast). 3.2 pF holds VCM still above about 0.2 MHz, below the common-mode crossover.
 
-VCM in the levels bench (benches/levels.sp) on the schematic:
+VCM in the levels bench (benches/levels.sp), bias as its schematic, core extracted, RV l=1420:
 
 | condition | VCM |
 |---|---|
-| slow / tt / fast | 0.395 / 0.531 / 0.631 V |
-| slow at 1.98 V | 0.414 V |
-| fast at 1.62 V | 0.620 V |
+| slow / tt / fast | 0.436 / 0.571 / 0.667 V |
+| slow at 1.98 V | 0.457 V |
+| fast at 1.62 V | 0.655 V |
+| ss devices, low R and C / ff devices, high R and C | 0.308 / 0.816 V |
 
-Over 5 mismatch seeds at slow and fast, VCM moved by -25 to +4 mV. Every headroom margin was at least 124 mV
-at the three corners and both crossings, and at least 105 mV over those seeds.
+With RV l=1284, over 5 mismatch seeds at slow and fast, VCM moved by -25 to +4 mV; that run was not
+repeated with l=1420, and at slow the CMFB tail now has about 6 mV of its margin to spare for it.
 
 ### OTA
 
