@@ -22,8 +22,7 @@ This design, its circuits and its sizes are the project's own.
 **Status: every part is built.** The core (OTA, CMFB, V-I pair) is laid out by `layout/core.py`, passes DRC
 and LVS, and every row of the channel simulates its extraction; the other blocks are schematics. The
 real-number model, the logic's self-checking bench and its stock flow are built, and every row of the
-specification is met at its corners. One item stays open in `signoff/pending`: the headroom margin at one
-passives crossing outside the locked corners. The datasheet is `doc/datasheet.md`.
+specification is met at its corners; `signoff/pending` is empty. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -86,7 +85,7 @@ largest step.
 | setup slack, slow / fast Liberty, 5 % derate | >= 0 ns | 492.7 / 497.8 | | | routed logic | flow |
 | hold slack, slow / fast Liberty, 5 % derate | >= 0 ns | 0.63 / 0.19 | | | routed logic | flow |
 | routing and antenna violations | 0 | 0 | | | routed logic | flow |
-| levels: least headroom margin (project row, R1) | >= 100 mV | 158.2 | 135.7 | 134.1 | extracted | levels |
+| levels: least headroom margin (project row, R1) | >= 100 mV | 196.2 | 105.9 | 168.7 | extracted | levels |
 | ring_lock: least tracking ratio at +-0.5..2 nA (project row) | >= 0.9 | 0.989 | 0.998 | 0.986 | schematic (cco alone) | lock |
 
 The model bench also sizes the rings' own flicker from .noise of their inverters: 6.7 / 5.1 / 8.9 pA rms
@@ -118,11 +117,11 @@ The corners are:
 - fast: ff, 1.98 V, 85 C, low R and C.
 
 Outside CI, `make crossings` ran each block's benches at the crossings (slow at 1.98 V, fast at 1.62 V,
-and the passives against the transistors); every row is met there except the levels margin at ss devices
-with low R and C (72.7 mV against 100 mV), which stands in `signoff/pending` (doc/crossings.md). The trim
+and the passives against the transistors); every row is met there, the levels margin at ss devices with low
+R and C at 103.8 mV after the VCM replica's RV was lengthened (doc/crossings.md, design notes). The trim
 rows at 30 samples a corner with seed 2 meet every row (doc/mismatch.md).
 
-The rows `levels` (design review R1) and `ring_lock` (second review, case 1) are the project's own.
+The levels figures are from the runs of that change (RV l=1420), after the CI run named above. The rows `levels` (design review R1) and `ring_lock` (second review, case 1) are the project's own.
 
 ## Commands
 

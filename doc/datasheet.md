@@ -73,7 +73,7 @@ the bench in the last column of signoff/rovcco.toml.
 | phase margin, common-mode loop | >= 55 | 56.6 (fast) | 61.6 | 66.0 (slow) | deg | extracted | stability |
 | analog supply power, IREF included | <= 110 at tt | | 79.9 | | uW | extracted | power |
 | start-up settling, worst of five cases | <= 1000 | 710 (slow) | 713 | 793 (fast) | us | extracted | startup |
-| least headroom margin (project row) | >= 100 | 134.1 (fast) | 158.2 | 158.2 (tt) | mV | extracted | levels |
+| least headroom margin (project row) | >= 100 | 105.9 (slow) | 196.2 | 196.2 (tt) | mV | extracted | levels |
 | ring tracking at +-0.5 to +-2 nA, 10 Ohm supply (project row) | >= 0.9 | 0.986 (fast) | 0.989 | 0.998 (slow) | | schematic (cco alone) | lock |
 | model gain against transistors | +-3 | -0.023 (slow) | +0.006 | +0.038 (fast) | % | model | model |
 | SNDR, 600 nA tone at 1 Hz, 0.1 to 10 Hz (stretch) | >= 50 | 58.5 (fast) | 63.0 | 63.0 (tt) | dB | model | model |
