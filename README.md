@@ -170,7 +170,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 ## CI time
 
-The CI run of d8dfb44 on a fresh clone on 8 cores took 23 minutes of wall time and 103 minutes of CPU time
+The final CI run, of 9e00bb1 (after the RV change), read SIGNOFF PASS for both configurations in 23 minutes of wall time and 106 CPU-minutes. The CI run of d8dfb44 on a fresh clone on 8 cores took 23 minutes of wall time and 103 minutes of CPU time
 (user plus system, children included), inside the architecture's aim of 30 and 120; CI prints both on its
 last line. Five earlier runs, before the model, the logic bench and the flow, took 120 to 135 CPU-minutes.
 Two changes made the room: the channel bench replays the edges it records into the logic in Icarus instead
