@@ -415,7 +415,7 @@ x = outputs["end"] + 8.0
 dummies = []
 for w, body, count, chains in [
         (0.35, 73.685, 48, [("OUTP", "VCMS"), ("OUTN", "VCMS")]),     # XRS1, XRS2
-        (1.0, 75.605, 3, [("CT", "E1"), ("CT", "E2")]),                # XRE1, XRE2
+        (1.0, 52.705, 2, [("CT", "E1"), ("CT", "E2")]),                # XRE1, XRE2
         (1.0, 76.055, 4, [("SD", "VSS"), ("SDR", "VSS")]),             # XRD, XRDR
         (1.0, 50.705, 2, [("SL1", "VSS"), ("SL2", "VSS")]),            # XRL1, XRL2
         (1.0, 76.555, 4, [("VDDA", "SK1"), ("VDDA", "SK2")]),          # XRK1, XRK2
