@@ -3,7 +3,8 @@
 * feedback resistors: res_high_po w=1 l=1015 (1015 squares, 330 kOhm); w=1 for matching of the gain
 XRFP OUTN INP VSS sky130_fd_pr__res_high_po w=1 l=1015
 XRFN OUTP INN VSS sky130_fd_pr__res_high_po w=1 l=1015
-* feedback capacitors: MIM 5 x 5 um, 50 fF, 1/(2 pi Rf Cf) ~ 9.6 kHz above the DM crossover (~3 kHz)
+* feedback capacitors: MIM 5 x 5 um, 50 fF: 1/(2 pi Rf Cf) ~ 9.6 MHz, far above the DM crossover (~3 kHz),
+* so Cf shapes nothing in band
 XCFP OUTN INP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFN OUTP INN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * degeneration: res_high_po w=1 l=207 (~68 kOhm); gm Rdeg ~9.5 at 10 uA gives k ~8.1
