@@ -31,6 +31,8 @@ IZN 0 OUTN dc 0 ac {ain}
 * CM probe: a = CMFB output, b = load gates
 VZC VLG VCMA dc 0 ac {avc}
 IZC 0 VLG dc 0 ac {aic}
+* the join's estimated wire load, as in frontend
+CWCM VLG 0 50f
 * ring-mirror inputs (real loads), outputs held at the rings' mean node voltage (1.0 V)
 VMP ICP ICPM 0
 VMN ICN ICNM 0

@@ -81,13 +81,23 @@ def via_stack(x, y, via1):
     square("via2", x, y, 0.2)
 
 
+def hit(net, x, y):
+    """The drop that a new drop of net at (x, y) would meet, or None."""
+    low, high = sorted((y, track_y[net]))
+    for other, other_x, other_low, other_high in drops:
+        same = other == net and abs(other_x - x) < 0.01
+        if abs(other_x - x) < 0.7 and low < other_high + 0.5 and other_low < high + 0.5 and not same:
+            return other, other_x
+    return None
+
+
 def drop(net, x, y, via1=False, pad=True):
     """met3 from a met2 point (met1 with via1; met3 itself without pad) at (x, y) to the net's track."""
     low, high = sorted((y, track_y[net]))
-    # drops that meet are refused, not moved aside
-    for other, other_x, other_low, other_high in drops:
-        if abs(other_x - x) < 0.7 and low < other_high + 0.5 and other_low < high + 0.5:
-            raise ValueError(f"drop {net} at x={x:.3f} hits drop {other} at x={other_x:.3f}")
+    # drops that meet are refused here; place() looks for a free point along the strap
+    other = hit(net, x, y)
+    if other:
+        raise ValueError(f"drop {net} at x={x:.3f} hits drop {other[0]} at x={other[1]:.3f}")
     drops.append((net, x, low, high))
     if pad:
         via_stack(x, y, via1)
@@ -178,11 +188,16 @@ def mos_row(x0, s, width, length, kind, islands, straps, levels, lift=0.0, gap=G
 
 
 def place(net, row, x, gate=False):
-    """Drop from a device's strap (or gate strap) to the channel."""
-    if gate:
-        drop(net, x, row["level"][net], via1=True)
-    else:
-        drop(net, x, row["strap"][net])
+    """Drop from a device's strap (or gate strap) to the channel, at x or, where another drop is in
+    the way, at the nearest free point along the same strap within 3 um."""
+    xs = row["gates"][net] if gate else row["strips"][net]
+    y = row["level"][net] if gate else row["strap"][net]
+    for k in range(13):
+        for x_try in (x + 0.25 * k, x - 0.25 * k):
+            if min(xs) - 0.1 <= x_try <= max(xs) + 0.1 and not hit(net, x_try, y):
+                drop(net, x_try, y, via1=gate)
+                return
+    drop(net, x, y, via1=gate)
 
 
 # POLY RESISTORS
@@ -203,14 +218,39 @@ def segment(xc, y1, y2, w):
     return y2 + 1.04, y1 - 1.04
 
 
-def res_array(x0, y_top, w, body, count, chains):
+def res_array(x0, y_top, w, body, count, chains, slide=0.0):
     """Series chains of equal segments: one chain, or a pair interleaved A B A B with a dummy at each
     end; chains are (first net, last net).  A chain starts at a top head; with an odd count it ends at
-    a bottom head, led out sideways on met2 (A to the left, B to the right)."""
+    a bottom head, led out sideways on met2 (A to the left, B to the right).  With slide, the array
+    moves right in 0.25 um steps until its drops meet no other."""
     pitch = w + RES_SPACE
     pair = len(chains) == 2
     order = ([None] + [c for k in range(count) for c in (0, 1)] + [None]) if pair else [0] * count
-    heads = {c: [] for c in range(len(chains))}
+
+    def plan(x0):
+        heads = {c: [] for c in range(len(chains))}
+        for p, c in enumerate(order):
+            xc = x0 + p * pitch + w / 2
+            lift = OFFSET if pair and (c == 1 or (c is None and p == 0)) else 0.0
+            if c is not None:
+                heads[c].append((xc, y_top + lift + 1.04, y_top + lift - body - 1.04))
+        x_end = x0 + len(order) * pitch - RES_SPACE
+        planned = []
+        for c, (first, last) in enumerate(chains):
+            links = heads[c]
+            planned.append((first, links[0][0], links[0][1]))
+            if count % 2 == 0:
+                planned.append((last, links[-1][0], links[-1][1]))
+            else:
+                side = x0 - 1.5 if c == 0 and pair else x_end + 1.5
+                planned.append((last, side, links[-1][2]))
+        return heads, x_end, planned
+
+    for k in range(int(slide / 0.25) + 1):
+        heads, x_end, planned = plan(x0 + 0.25 * k)
+        if not any(hit(net, x, y) for net, x, y in planned):
+            x0 += 0.25 * k
+            break
     dummies = []
     polys = []
     for p, c in enumerate(order):
@@ -220,9 +260,6 @@ def res_array(x0, y_top, w, body, count, chains):
         polys.append(db.DBox(xc - w / 2, y_top + lift - body - HEAD, xc + w / 2, y_top + lift + HEAD))
         if c is None:
             dummies.append((xc, top))
-        else:
-            heads[c].append((xc, top, bottom))
-    x_end = x0 + len(order) * pitch - RES_SPACE
     for c, (first, last) in enumerate(chains):
         links = heads[c]
         for k in range(len(links) - 1):
@@ -264,6 +301,49 @@ def mim(x, near, size, top_net, bottom_net, x_top, x_bottom):
     drop(bottom_net, x_bottom, near + 0.2, pad=False)
 
 
+# TAPS AND GUARDS
+def tap_bar(x1, y1, x2, y2, implant, metal=True):
+    """A straight 0.6 um tap bar with its contacts; metal=False leaves it on li, so that met1 strips
+    of the devices inside a ring can cross it."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    along_x = (x2 - x1) > (y2 - y1)
+    box = rect("tap", x1, y1, x2, y2)
+    regions[implant].insert(region([box]).sized(125))
+    # cuts stop short of the ends, clear of a crossing bar's cuts
+    if along_x:
+        cuts("licon", x1 + 0.3, y1, x2 - 0.3, y2, 0.34)
+        rect("li", x1, (y1 + y2) / 2 - 0.2, x2, (y1 + y2) / 2 + 0.2)
+    else:
+        cuts("licon", x1, y1 + 0.9, x2, y2 - 0.9, 0.34)
+        rect("li", (x1 + x2) / 2 - 0.2, y1, (x1 + x2) / 2 + 0.2, y2)
+    if metal:
+        if along_x:
+            cuts("mcon", x1 + 0.3, y1, x2 - 0.3, y2, 0.68)
+            rect("m1", x1, (y1 + y2) / 2 - 0.25, x2, (y1 + y2) / 2 + 0.25)
+        else:
+            cuts("mcon", x1, y1 + 0.9, x2, y2 - 0.9, 0.68)
+            rect("m1", (x1 + x2) / 2 - 0.25, y1, (x1 + x2) / 2 + 0.25, y2)
+
+
+def guard_ring(box, open_side, top=True):
+    """VSS p+ ring around a box of wells; open_side ("top" or "bottom", the side the devices' met1
+    strips cross) is drawn on li only; top=False leaves the top side to a longer strip.  Returns the
+    ring's outer box."""
+    x1, y1, x2, y2 = box.left - 1.2, box.bottom - 1.2, box.right + 1.2, box.top + 1.2
+    tap_bar(x1, y1, x2, y1 + 0.6, "psdm", metal=open_side != "bottom")
+    if top:
+        tap_bar(x1, y2 - 0.6, x2, y2, "psdm", metal=open_side != "top")
+    tap_bar(x1, y1, x1 + 0.6, y2, "psdm")
+    tap_bar(x2 - 0.6, y1, x2, y2, "psdm")
+    return db.DBox(x1, y1, x2, y2)
+
+
+def well_box(before):
+    """The bounding box of the n-well drawn since the snapshot before."""
+    return (regions["nwell"] - before).bbox().to_dtype(layout.dbu)
+
+
 # INPUT PAIR
 # ABBA x5 two-finger units on one common source, each ABBA in its own section between CS taps (for
 # latch-up) with a dummy gate on CS at both ends
@@ -274,6 +354,7 @@ for section in range(5):
         gate, drain = ("INP", "A1") if unit == "A" else ("INN", "A2")
         fingers += [gate, drain, gate, "CS"]
     islands += [fingers + ["CS", "CS"], ("tap", "CS")]
+wells = regions["nwell"].dup()
 pair = mos_row(0.0, +1, 20.0, 2.0, "plvt", islands, ["CS", "A1", "A2"], ["INP", "INN", "CS"], gap=TAP_GAP)
 place("CS", pair, pair["gates"]["INP"][9])
 place("A1", pair, pair["gates"]["INP"][8])
@@ -281,9 +362,13 @@ place("A2", pair, pair["gates"]["INN"][10])
 place("INP", pair, pair["strips"]["A1"][4], gate=True)
 place("INN", pair, pair["strips"]["A2"][5], gate=True)
 place("CS", pair, pair["strips"]["CS"][12], gate=True)
+# the ring encloses the gate straps above the well
+pair_well = well_box(wells)
+pair_ring = guard_ring(db.DBox(pair_well.left, pair_well.bottom, pair_well.right, pair["level"]["CS"] + 0.6),
+                       "bottom", top=False)
 
 # CMFB ERROR PAIR
-error = mos_row(pair["end"] + 3.0, +1, 8.0, 4.0, "plvt",
+error = mos_row(pair_ring.right + 2.0, +1, 8.0, 4.0, "plvt",
                 [("tap", "CT"), ["E1", "VCMS", "VCMFB"], ["E2", "VCM", "DR"], ("tap", "CT")],
                 ["CT", ("E1", "E2"), ("VCMFB", "DR")], [("VCMS", "VCM")])
 left, right = error["gates"]["VCMS"][0], error["gates"]["VCM"][0]
@@ -325,53 +410,22 @@ place("A2", units, units["strips"]["A2"][0] - 0.45)
 place("OUTN", units, gates[12])
 place("SON", units, gates[13] + 1.0)
 
-# NMOS LOADS
-# loads, CMFB diode and its dummy, one finger each, common centroid (6:6:2:2)
-kinds = {"1": ["SL1", "VLG", "A1"], "2": ["SL2", "VLG", "A2"],
-         "D": ["SD", "VCMFB", "VCMFB"], "R": ["SDR", "DR", "DR"]}
-islands = [("tap", "VSS")]
-for two in ("12", "21", "D1", "2R", "R2", "1D", "12", "21"):
-    islands += [kinds[two[0]], kinds[two[1]], ("tap", "VSS")]
-loads = mos_row(0.0, -1, 2.0, 8.0, "n", islands,
-                ["VSS", "SL1", "SL2", "A1", "A2", "SD", "SDR", "VCMFB", "DR"], ["VLG", "VCMFB", "DR"])
-g = loads["gates"]
-place("VSS", loads, loads["strips"]["VSS"][0] + 1.0)
-place("SL1", loads, g["VLG"][0] - 1.0)
-place("SL2", loads, g["VLG"][1] - 1.0)
-place("A1", loads, loads["strips"]["A1"][0] + 0.45)
-place("A2", loads, loads["strips"]["A2"][0] + 0.45)
-place("VLG", loads, g["VLG"][5], gate=True)
-place("SD", loads, g["VCMFB"][0] - 1.0)
-place("VCMFB", loads, loads["strips"]["VCMFB"][0] + 0.45)
-place("VCMFB", loads, g["VCMFB"][0], gate=True)
-place("SDR", loads, g["DR"][0] - 1.0)
-place("DR", loads, loads["strips"]["DR"][0] + 0.45)
-place("DR", loads, g["DR"][0], gate=True)
-
-# OUTPUT STAGE
-outputs = mos_row(loads["end"] + 3.0, -1, 5.0, 1.0, "n",
-                  [("tap", "VSS"),
-                   ["VSS", "A1", "OUTP", "A1", "VSS", "A1", "OUTP", "A1", "VSS", "A1", "OUTP", "A1", "VSS",
-                    "A2", "OUTN", "A2", "VSS", "A2", "OUTN", "A2", "VSS", "A2", "OUTN", "A2", "VSS"],
-                   ("tap", "VSS")],
-                  ["VSS", ("OUTP", "OUTN")], [("A1", "A2")])
-g = outputs["gates"]
-place("VSS", outputs, outputs["strips"]["VSS"][4] + 0.45)
-place("OUTP", outputs, g["A1"][1])
-place("OUTN", outputs, g["A2"][4])
-place("A1", outputs, outputs["strips"]["OUTP"][1], gate=True)
-place("A2", outputs, outputs["strips"]["OUTN"][1], gate=True)
+# TOP TAP STRIP
+# along the top of the n-wells, joined to the input pair's ring
+y_strip = pair_ring.top
+tap_bar(pair_ring.left, y_strip - 0.6, units["end"] + 1.5, y_strip, "psdm")
+x_right = units["end"] + 1.5
 
 # V-I PAIR
-# two halves a device, each in its own well tied to its source, as a cross-quad A B / B A below the
-# NMOS rows
+# two halves a device, each in its own well tied to its source, as a cross-quad A B / B A at the
+# left end, below the channel, in its own guard ring
 def vi_half(x0, tier, device):
     source, drain, gate = device
     fingers = [source]
     for k in range(10):
         fingers += [gate, drain if k % 2 == 0 else source]
     islands = [("tap", source), fingers, ("tap", source)]
-    half = mos_row(x0, -1, 20.0, 1.0, "plvt", islands, [source, drain], [gate], lift=-18.0 - 23.5 * tier,
+    half = mos_row(x0, -1, 20.0, 1.0, "plvt", islands, [source, drain], [gate], lift=-1.5 - 23.5 * tier,
                    gap=TAP_GAP)
     g = half["gates"][gate]
     d = half["strips"][drain]
@@ -388,49 +442,122 @@ def vi_half(x0, tier, device):
 
 MVP = ("SP", "ICP", "OUTN")
 MVN = ("SN", "ICN", "OUTP")
-vi_left = 0.0
+vi_left = pair_ring.left + 1.5
 vi_right = vi_left + 20.5
+wells = regions["nwell"].dup()
 vi_half(vi_left, 0, MVP)
 vi_half(vi_left, 1, MVN)
 vi_half(vi_right, 0, MVN)
-vi_half(vi_right, 1, MVP)
+low = vi_half(vi_right, 1, MVP)
+quad_well = well_box(wells)
+quad_ring = guard_ring(db.DBox(quad_well.left, low["level"]["OUTN"] - 0.6, quad_well.right, quad_well.top),
+                       "top")
 
-# MILLER AND SENSE CAPACITORS
-# each pair mirrored about its own axis, below the NMOS rows
+# RING SIDE N-WELL GUARD
+# the rings sit on the left, where ICP and ICN leave the core: an n-well tied to VDDA along that edge
+x_guard = pair_ring.left - 2.6
+
+# MILLER CAPACITORS AND NULLING RESISTORS
+# the pair mirrored about the nulling resistors between them, below the V-I quad; the right one
+# reaches under the loads, its drops beyond the sense capacitors above it
 MILLER = 37.0
-axis = 84.5
-mim(axis - 1.5 - MILLER, -18.0, MILLER, "ZP", "OUTP", axis - 2.5, axis - 1.5 - MILLER / 2)
-mim(axis + 1.5, -18.0, MILLER, "ZN", "OUTN", axis + 2.5, axis + 1.5 + MILLER / 2)
-axis += 55.0
-mim(axis - 11.5, -18.0, 10.0, "OUTP", "VCMS", axis - 4.0, axis - 6.0)
-mim(axis + 1.5, -18.0, 10.0, "OUTN", "VCMS", axis + 4.0, axis + 6.0)
+near = quad_ring.bottom - 4.0
+x_null = quad_ring.right + 3.6
+# MIM to unrelated met3: 1.34 um
+x_miller = x_null - 3.1 - MILLER
+mim(x_miller, near, MILLER, "ZP", "OUTP", x_miller + 1.5, x_miller + 18.0)
+dummies, end = res_array(x_null, near - 1.0, 0.5, 31.0, 1, [("A1", "ZP"), ("A2", "ZN")])   # XRZP, XRZN
+x_miller_n = end + 3.1
+mim(x_miller_n, near, MILLER, "ZN", "OUTN", x_miller_n + MILLER - 0.8, x_miller_n + MILLER)
+y_bottom = near - MILLER - 0.2
+
+# NMOS LOADS
+# loads, CMFB diode and its dummy, one finger each, common centroid (6:6:2:2)
+kinds = {"1": ["SL1", "VLG", "A1"], "2": ["SL2", "VLG", "A2"],
+         "D": ["SD", "VCMFB", "VCMFB"], "R": ["SDR", "DR", "DR"]}
+islands = [("tap", "VSS")]
+for two in ("12", "21", "D1", "2R", "R2", "1D", "12", "21"):
+    islands += [kinds[two[0]], kinds[two[1]], ("tap", "VSS")]
+x_loads = quad_ring.right + 2.0
+loads = mos_row(x_loads, -1, 1.5, 6.0, "n", islands,
+                ["VSS", "SL1", "SL2", "A1", "A2", "SD", "SDR", "VCMFB", "DR"], ["VLG", "VCMFB", "DR"])
+# OUTPUT STAGE
+outputs = mos_row(loads["end"] + 3.0, -1, 5.0, 1.0, "n",
+                  [("tap", "VSS"),
+                   ["VSS", "A1", "OUTP", "A1", "VSS", "A1", "OUTP", "A1", "VSS", "A1", "OUTP", "A1", "VSS",
+                    "A2", "OUTN", "A2", "VSS", "A2", "OUTN", "A2", "VSS", "A2", "OUTN", "A2", "VSS"],
+                   ("tap", "VSS")],
+                  ["VSS", ("OUTP", "OUTN")], [("A1", "A2")])
+# SENSE CAPACITORS
+# mirrored about their own axis, under the loads and over the right Miller capacitor
+SENSE = 15.0
+sense_near = loads["level"]["DR"] - 6.0
+axis = x_miller_n + 0.5 + SENSE + 1.5
+
+
+def sense_blocked(axis):
+    """A drop of the sense pair meets another, or a drop from below crosses one of its plates."""
+    if any(hit(net, axis + dx, sense_near + 3.0) for net, dx in
+           (("OUTP", -4.0), ("VCMS", -6.0), ("OUTN", 4.0), ("VCMS", 6.0))):
+        return True
+    x1, x2 = axis - 1.5 - SENSE - 1.6, axis + 1.5 + SENSE + 1.6
+    return any(x1 < x < x2 and low < sense_near for _, x, low, _ in drops)
+
+
+while sense_blocked(axis):
+    axis += 0.25
+mim(axis - 1.5 - SENSE, sense_near, SENSE, "OUTP", "VCMS", axis - 4.0, axis - 6.0)
+mim(axis + 1.5, sense_near, SENSE, "OUTN", "VCMS", axis + 4.0, axis + 6.0)
 
 # RESISTORS
 # Magic extracts each segment with l equal to its drawn body, and each one adds a head resistance, so
 # the bodies split the difference: a chain's summed l falls short of the schematic's l by as much
-# (0.5 to 0.7 %) as its extra heads add to its resistance.  The w = 0.35 chains extract as the
-# fixed-width res_high_po_0p35, whose card gives the generic one's resistance at that width.
-Y_TOP = -6.5
-x = outputs["end"] + 8.0
-dummies = []
+# (0.5 to 0.7 %) as its extra heads add to its resistance.  The w = 0.35 sense chains extract as the
+# fixed-width res_high_po_0p35 (about 1112 Ohm/um, against the generic card's 317 Ohm/sq, about 14 %
+# above it at w = 0.35), so the schematic uses that model and its l.  Arrays below the sense
+# capacitors start lower, with shorter bodies.
+Y_TOP = loads["level"]["DR"] - 7.0
+x = x_miller_n + MILLER + 4.0
 for w, body, count, chains in [
-        (0.35, 73.685, 48, [("OUTP", "VCMS"), ("OUTN", "VCMS")]),     # XRS1, XRS2
-        (1.0, 52.705, 2, [("CT", "E1"), ("CT", "E2")]),                # XRE1, XRE2
-        (1.0, 76.055, 4, [("SD", "VSS"), ("SDR", "VSS")]),             # XRD, XRDR
-        (1.0, 50.705, 2, [("SL1", "VSS"), ("SL2", "VSS")]),            # XRL1, XRL2
-        (1.0, 76.555, 4, [("VDDA", "SK1"), ("VDDA", "SK2")]),          # XRK1, XRK2
-        (3.0, 76.52, 4, [("VDDA", "SOP"), ("VDDA", "SON")]),           # XRP2P, XRP2N
-        (0.5, 31.0, 1, [("A1", "ZP"), ("A2", "ZN")]),                  # XRZP, XRZN
-        (4.0, 76.515, 4, [("VDDA", "ST")]),                            # XRT (OTA tail)
-        (2.0, 76.53, 4, [("VDDA", "STC")])]:                           # XRT (CMFB tail)
-    new, end = res_array(x, Y_TOP, w, body, count, chains)
+        (0.35, 78.13, 40, [("OUTP", "VCMS"), ("OUTN", "VCMS")]),      # XRS1, XRS2
+        (1.0, 76.055, 4, [("SD", "VSS"), ("SDR", "VSS")]),            # XRD, XRDR
+        (1.0, 76.555, 4, [("VDDA", "SK1"), ("VDDA", "SK2")]),         # XRK1, XRK2
+        (1.0, 52.705, 2, [("CT", "E1"), ("CT", "E2")]),               # XRE1, XRE2
+        (1.0, 50.705, 2, [("SL1", "VSS"), ("SL2", "VSS")]),           # XRL1, XRL2
+        (2.0, 76.53, 4, [("VDDA", "STC")]),                           # XRT (CMFB tail)
+        (4.0, 76.515, 4, [("VDDA", "ST")]),                           # XRT (OTA tail)
+        (3.0, 76.52, 4, [("VDDA", "SOP"), ("VDDA", "SON")])]:         # XRP2P, XRP2N
+    new, end = res_array(x, Y_TOP, w, body, count, chains, slide=4.0)
     dummies += new
     x = end + 4.0
 res_end = x - 4.0
 
+# LOAD AND OUTPUT-STAGE DROPS
+# placed last, each free to move along its strap past the drops of the arrays below
+g = loads["gates"]
+place("VSS", loads, loads["strips"]["VSS"][0] + 1.0)
+place("SL1", loads, g["VLG"][0] - 1.0)
+place("SL2", loads, g["VLG"][1] - 1.0)
+place("A1", loads, loads["strips"]["A1"][0] + 0.45)
+place("A2", loads, loads["strips"]["A2"][0] + 0.45)
+place("VLG", loads, g["VLG"][5], gate=True)
+place("SD", loads, g["VCMFB"][0] - 1.0)
+place("VCMFB", loads, loads["strips"]["VCMFB"][0] + 0.45)
+place("VCMFB", loads, g["VCMFB"][0], gate=True)
+place("SDR", loads, g["DR"][0] - 1.0)
+place("DR", loads, loads["strips"]["DR"][0] + 0.45)
+place("DR", loads, g["DR"][0], gate=True)
+g = outputs["gates"]
+place("VSS", outputs, outputs["strips"]["VSS"][4] + 0.45)
+place("OUTP", outputs, g["A1"][1])
+place("OUTN", outputs, g["A2"][4])
+place("A1", outputs, outputs["strips"]["OUTP"][1], gate=True)
+place("A2", outputs, outputs["strips"]["OUTN"][1], gate=True)
+
 # SUBSTRATE TAP
-y_tap = Y_TOP - 77.0 - HEAD - 2.5     # under the longest body
-tap_left = outputs["end"] + 3.0
+y_tap = min(y_bottom, Y_TOP - 78.13 - HEAD - 2.5)
+# it reaches left under the right Miller capacitor to the nulling resistors' dummies
+tap_left = x_null - 1.0
 rect("tap", tap_left, y_tap - 0.3, res_end, y_tap + 0.3)
 cuts("licon", tap_left + 0.2, y_tap, res_end - 0.2, y_tap, 0.34)
 rect("li", tap_left + 0.1, y_tap - 0.2, res_end - 0.1, y_tap + 0.2)
@@ -439,7 +566,15 @@ rect("m1", tap_left, y_tap - 0.25, res_end, y_tap + 0.25)
 res_psdm.append(db.DBox(tap_left - 0.2, y_tap - 0.5, res_end + 0.2, y_tap + 0.5).to_itype(layout.dbu))
 for xc, top in dummies:
     rect("m1", xc - 0.15, y_tap, xc + 0.15, top + 1.0)
-drop("VSS", tap_left + 1.0, y_tap, via1=True)
+drop("VSS", x_miller_n + MILLER + 3.0, y_tap, via1=True)
+
+# GUARD CONNECTIONS
+y_low_edge = min(y_tap - 1.0, y_bottom - 1.0)
+regions["nwell"].insert(region([db.DBox(x_guard - 1.0, y_low_edge, x_guard + 1.0, y_strip)]))
+tap_bar(x_guard - 0.3, y_low_edge + 0.5, x_guard + 0.3, y_strip - 0.5, "nsdm")
+drop("VDDA", x_guard, track_y["VDDA"] - 1.0, via1=True)
+drop("VSS", pair_ring.left + 0.3, pair_ring.bottom + 2.0, via1=True)
+drop("VSS", quad_ring.left + 0.3, quad_ring.top - 2.0, via1=True)
 
 # TRACKS AND PORTS
 for net in NETS:
@@ -457,3 +592,4 @@ for name, shapes in regions.items():
 out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
+print(f"core: {core.dbbox().width():.1f} x {core.dbbox().height():.1f} um, {core.dbbox().area():.0f} um^2")
