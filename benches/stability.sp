@@ -16,12 +16,15 @@
 .include cells/core.spice
 .include cells/tia_network.spice
 .include cells/ring_mirror.spice
-.param avp=0 avn=0 aip=0 ain=0 avc=0 aic=0
+.param avp=0 avn=0 aip=0 ain=0 avc=0 aic=0 istep=0
 VSUP VSUP 0 {vdd}
 RSUP VSUP VDDA 1
 IREF VDDA IREF 1u
 XB VDDA 0 IREF VBP VCM bias
 XCORE VDDA 0 INP INN OPA ONA SP SN ICP ICN VCM VBP VCMA VLG core
+* CM step: istep into each core output at 1 us (0 in the AC runs)
+ISTP 0 OPA dc 0 pwl(0 0 1u 0 1.01u {istep})
+ISTN 0 ONA dc 0 pwl(0 0 1u 0 1.01u {istep})
 XNET VDDA 0 INP INN OUTP OUTN SP SN VBP tia_network
 * DM probes: a = core side, b = network side
 VZP OUTP OPA dc 0 ac {avp}
@@ -141,6 +144,32 @@ while point lt length(fq)
   let pp = phase[point]
   echo "curve cm $&fp $&gp $&pp"
   let point = point + 2
+end
+* ---------- CM step: 100 nA into each output, the loops closed ----------
+* The output common mode jumps and the CMFB loop pulls it back. Printed: the peak excursion, the swing
+* past the final value after the peak in % of that excursion, and the time from the step until the
+* output common mode stays within 1 % of the excursion of its final value.
+alterparam aic=0
+alterparam istep=100n
+reset
+save outp outn
+tran 5n 11u 0 5n
+let vo = (v(outp) + v(outn))/2
+meas tran vo_final find vo at=11u
+meas tran vo_peak max vo from=1u to=11u
+meas tran vo_least min vo from=1u to=11u
+let excursion = vo_peak - vo_final
+* the step's figures have no row, so a step that goes wrong prints none and leaves the margins standing
+if excursion gt 0.1m
+  let cm_step_peak_mv = 1000*excursion
+  let cm_step_overshoot_pct = 100*(vo_final - vo_least)/excursion
+  let away = abs(vo - vo_final) gt 0.01*excursion
+  let cm_step_settle_us = 1e6*(vecmax(time*away) - 1u)
+  echo "cm_step_peak_mv = $&cm_step_peak_mv"
+  echo "cm_step_overshoot_pct = $&cm_step_overshoot_pct"
+  echo "cm_step_settle_us = $&cm_step_settle_us"
+else
+  echo "the output common mode moved by $&excursion V for the step: no step figure"
 end
 .endc
 .end

@@ -458,18 +458,20 @@ quad_ring = guard_ring(db.DBox(quad_well.left, low["level"]["OUTN"] - 0.6, quad_
 x_guard = pair_ring.left - 2.6
 
 # MILLER CAPACITORS AND NULLING RESISTORS
-# the pair mirrored about the nulling resistors between them, below the V-I quad; the right one
-# reaches under the loads, its drops beyond the sense capacitors above it
+# the pair mirrored about the nulling resistors between them, below the V-I quad, each with its drops
+# at its inner edge; the right one reaches under the loads and the sense capacitors.  ROOM is the space
+# each is given, so that the rest of the cell does not move with the capacitor's size.
 MILLER = 37.0
+ROOM = 37.0
 near = quad_ring.bottom - 4.0
 x_null = quad_ring.right + 3.6
 # MIM to unrelated met3: 1.34 um
 x_miller = x_null - 3.1 - MILLER
-mim(x_miller, near, MILLER, "ZP", "OUTP", x_miller + 1.5, x_miller + 18.0)
+mim(x_miller, near, MILLER, "ZP", "OUTP", x_null - 4.6, x_null - 6.4)
 dummies, end = res_array(x_null, near - 1.0, 0.5, 31.0, 1, [("A1", "ZP"), ("A2", "ZN")])   # XRZP, XRZN
 x_miller_n = end + 3.1
-mim(x_miller_n, near, MILLER, "ZN", "OUTN", x_miller_n + MILLER - 0.8, x_miller_n + MILLER)
-y_bottom = near - MILLER - 0.2
+mim(x_miller_n, near, MILLER, "ZN", "OUTN", x_miller_n + 1.5, x_miller_n + 3.3)
+y_bottom = near - ROOM - 0.2
 
 # NMOS LOADS
 # loads, CMFB diode and its dummy, one finger each, common centroid (6:6:2:2)
@@ -517,7 +519,7 @@ mim(axis + 1.5, sense_near, SENSE, "OUTN", "VCMS", axis + 4.0, axis + 6.0)
 # above it at w = 0.35), so the schematic uses that model and its l.  Arrays below the sense
 # capacitors start lower, with shorter bodies.
 Y_TOP = loads["level"]["DR"] - 7.0
-x = x_miller_n + MILLER + 4.0
+x = x_miller_n + ROOM + 4.0
 for w, body, count, chains in [
         (0.35, 78.13, 40, [("OUTP", "VCMS"), ("OUTN", "VCMS")]),      # XRS1, XRS2
         (1.0, 76.055, 4, [("SD", "VSS"), ("SDR", "VSS")]),            # XRD, XRDR
@@ -566,7 +568,7 @@ rect("m1", tap_left, y_tap - 0.25, res_end, y_tap + 0.25)
 res_psdm.append(db.DBox(tap_left - 0.2, y_tap - 0.5, res_end + 0.2, y_tap + 0.5).to_itype(layout.dbu))
 for xc, top in dummies:
     rect("m1", xc - 0.15, y_tap, xc + 0.15, top + 1.0)
-drop("VSS", x_miller_n + MILLER + 3.0, y_tap, via1=True)
+drop("VSS", x_miller_n + ROOM + 3.0, y_tap, via1=True)
 
 # GUARD CONNECTIONS
 y_low_edge = min(y_tap - 1.0, y_bottom - 1.0)
