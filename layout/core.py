@@ -1,7 +1,7 @@
 """The drawn core of rovcco (OTA, CMFB, V-I pair): klayout.db writes build/gds/core.gds.
 
 Devices come from a few small functions (MOS finger rows, poly resistor segments, MIM plates), placed and wired
-by hand-written coordinates; every net runs on its own met2 track. Matching as the architecture gives it
+by hand-written coordinates on met2 tracks, which nets of separate spans share. Matching as the architecture gives it
 (section Drawn core): the input pair interdigitated with end dummies, the V-I pair a cross-quad of four wells,
 loads with the CMFB diode interdigitated, resistor pairs interleaved, capacitor pairs mirrored.
 """
@@ -62,14 +62,17 @@ def cuts(layer, x1, y1, x2, y2, pitch):
 
 
 # CHANNEL
-# Every net runs on its own horizontal met2 track; devices above and below reach it by met3 drops.
-# The CMFB sense node VCMS runs between the two supply tracks, away from the Miller nodes.
+# Horizontal met2 tracks; devices above and below reach them by met3 drops.  Nets whose spans do not
+# overlap share a track (checked when the tracks are drawn).  The CMFB sense node VCMS runs between the
+# two supply tracks, away from the Miller nodes.
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "SP", "SN", "ICP", "ICN", "VCM", "VBP", "VCMFB", "VLG"]
-NETS = ["VDDA", "VCMS", "VSS"] + PORTS[2:] + ["CS", "ST", "A1", "A2", "SK1", "SK2", "SL1", "SL2", "SOP", "SON",
-                                            "ZP", "ZN", "CT", "STC", "E1", "E2", "DR", "SD", "SDR"]
+TRACKS = [("VDDA",), ("VCMS",), ("VSS",), ("SP", "INP", "VCM", "ST"), ("SN", "INN", "CT"), ("OUTP",), ("OUTN",),
+          ("ICP", "ZN", "VCMFB", "STC", "SON"), ("ICN", "ZP", "VLG", "E1"), ("CS",), ("A1",), ("A2",), ("SL1",),
+          ("SL2",), ("SOP",), ("E2",), ("DR", "SK1", "SK2"), ("SD", "VBP"), ("SDR",)]
+NETS = [net for track in TRACKS for net in track]
 PITCH = 0.8
-track_y = {net: 0.5 + PITCH * k for k, net in enumerate(NETS)}
-CHANNEL_TOP = 1.0 + PITCH * len(NETS)
+track_y = {net: 0.5 + PITCH * k for k, track in enumerate(TRACKS) for net in track}
+CHANNEL_TOP = 1.0 + PITCH * len(TRACKS)
 track_x = {net: [] for net in NETS}
 drops = []
 
@@ -531,8 +534,8 @@ for w, body, count, chains in [
         (3.0, 76.52, 4, [("VDDA", "SOP"), ("VDDA", "SON")])]:         # XRP2P, XRP2N
     new, end = res_array(x, Y_TOP, w, body, count, chains, slide=4.0)
     dummies += new
-    x = end + 4.0
-res_end = x - 4.0
+    x = end + 3.0
+res_end = x - 3.0
 
 # LOAD AND OUTPUT-STAGE DROPS
 # placed last, each free to move along its strap past the drops of the arrays below
@@ -579,6 +582,10 @@ drop("VSS", pair_ring.left + 0.3, pair_ring.bottom + 2.0, via1=True)
 drop("VSS", quad_ring.left + 0.3, quad_ring.top - 2.0, via1=True)
 
 # TRACKS AND PORTS
+for track in TRACKS:
+    spans = sorted((min(track_x[net]), max(track_x[net]), net) for net in track)
+    for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
+        assert left - right > 1.0, f"{net} and {other} overlap on their shared track"
 for net in NETS:
     xs = track_x[net]
     assert xs, f"net {net} has no drop"
