@@ -14,8 +14,8 @@ XMK2 A2 VBP SK2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32
 XRK2 VDDA SK2 VSS sky130_fd_pr__res_high_po w=1 l=308
 * first-stage loads, 3 uA each: 6 fingers of the cmfb diode's finger (ratio 3), W/L = 1.5 for
 * Vds,sat well under A1, A2 (~0.45 V); 33 kOhm (0.1 V) source resistors cut their flicker.
-* l=6 (54 um^2 a device, against 96 at l=8): their gates load VCMFB, whose pole sets the CM margin;
-* flicker and Vt mismatch grow by 1.33 x, about 1.8 pA of the input noise at tt
+* l=6 (54 um^2 a device): their gates load VCMFB, whose pole sets the CM margin, so they are kept
+* small; their flicker is then about 8 pA rms of the input noise at tt
 XML1 A1 VLG SL1 VSS sky130_fd_pr__nfet_01v8 w=9 l=6 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48
 XRL1 SL1 VSS VSS sky130_fd_pr__res_high_po w=1 l=102
 XML2 A2 VLG SL2 VSS sky130_fd_pr__nfet_01v8 w=9 l=6 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48

@@ -417,7 +417,6 @@ place("SON", units, gates[13] + 1.0)
 # along the top of the n-wells, joined to the input pair's ring
 y_strip = pair_ring.top
 tap_bar(pair_ring.left, y_strip - 0.6, units["end"] + 1.5, y_strip, "psdm")
-x_right = units["end"] + 1.5
 
 # V-I PAIR
 # two halves a device, each in its own well tied to its source, as a cross-quad A B / B A at the
