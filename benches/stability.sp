@@ -159,7 +159,6 @@ meas tran vo_final find vo at=11u
 meas tran vo_peak max vo from=1u to=11u
 meas tran vo_least min vo from=1u to=11u
 let excursion = vo_peak - vo_final
-* the step's figures have no row, so a step that goes wrong prints none and leaves the margins standing
 if excursion gt 0.1m
   let cm_step_peak_mv = 1000*excursion
   let cm_step_overshoot_pct = 100*(vo_final - vo_least)/excursion
@@ -169,7 +168,8 @@ if excursion gt 0.1m
   echo "cm_step_overshoot_pct = $&cm_step_overshoot_pct"
   echo "cm_step_settle_us = $&cm_step_settle_us"
 else
-  echo "the output common mode moved by $&excursion V for the step: no step figure"
+  echo "ERROR: the output common mode moved by $&excursion V for the step, no step figure"
+  quit 1
 end
 .endc
 .end
