@@ -329,6 +329,76 @@ periods, so a slip between blocks reaches the reference and not the model (desig
   `extract` step, and signoff refuses a second extraction into the same folder while one runs. Fix: the
   outside-CI targets run one at a time, or the second with `make -o extract`.
 
+## The common-mode loop widened and the core redrawn
+
+The headroom window was widened on its top side first (design review R42): the CMFB degeneration went from
+75 to 35 kOhm (35 mV at 1 uA). That raised the error pair's effective transconductance by about 1.6 and
+pm_cm on the extracted core fell from 58.8 / 56.5 to 53.3 deg at tt / fast, below the 55 deg row. The
+VCMFB pole (the CMFB diode against the first-stage load gates, about 1.3 pF) then had to move up (R21).
+
+Attempts, schematic core, pm_cm at fast / at sf, 85 C, 1.98 V (58.4 / 57.2 deg with the 35 kOhm alone):
+
+| attempt | pm_cm | noise at tt |
+|---|---|---|
+| diode and load source resistors halved together | 61.0 / 59.9 deg | 15.9 pA |
+| the same resistors quartered | 62.4 / 61.3 deg | |
+| sense bypass 15 x 15 um (0.45 pF a side) | 62.2 / 60.7 deg; 20 um gave no more | |
+| loads at l=4 (W/L kept) | 73.8 / 73.4 deg | 17.8 pA |
+| loads at l=5 | 70.7 / 70.0 deg | 16.4 pA |
+| loads at l=6 | 67.0 / 66.1 deg | 15.6 pA |
+| loads at l=6 with the 15 um bypass (built) | 71.2 / 70.1 deg | 15.6 pA |
+| diode to load ratio 1:1.5 | no operating point in window: 3 uA of loads from a 1 uA diode on the fixed 2 uA tail | |
+
+The built change: loads w=9 l=6 (gate area 96 to 54 um2 a device, W/L 1.5 and the 33 kOhm source resistors
+kept), the diode and its dummy w=3 l=6 (the 1:3 ratio kept), the sense bypass 15 x 15 um, and a labelled
+50 fF wire estimate on the VCMFB-VLG join in frontend (and in the stability deck). The sense now stays at
+0.75 of the output common mode past the crossover against the error device's gate, where it was 0.57.
+
+- **The sense resistors now use the model and length that the layout draws** (R23):
+  res_high_po_0p35, l=3146 for 3.5 MOhm. Magic writes each segment's l equal to its drawn body, not body
+  + 0.16; the 21 um more in the schematic's l stands for the 39 extra segment heads of the 40 drawn
+  segments. On the old circuit the generic model against the 0p35 one moved pm_cm by only about 0.1 deg,
+  because the bypass capacitors carry the sense at the crossover, so the model error was never part of
+  the wiring's share.
+- **core_loop on the schematic and on the extraction** (R23), the redrawn core: 73.2 / 76.7 / 69.4 deg against
+  69.6 / 73.5 / 65.1 deg at tt / slow / fast. The wiring now costs 3.1 to 4.3 deg, against 5.2 deg at fast before.
+- **MIM plate overlaps** (R24). On a copy of the extracted netlist at fast, the four capacitances that Magic
+  adds between each MIM's plates (OUTP-ZP 121 fF, OUTN-ZN 120 fF, OUTP-VCMS 20 fF, OUTN-VCMS 21 fF) were
+  removed: pm_cm fell from 65.1 to 64.0 deg. Magic's netlist reads the margin about 1 deg high; the
+  sign-off keeps it.
+- **A closed-loop common-mode step** in the stability bench: 100 nA into each core output, the loops closed.
+  At ff, 1.62 V, 85 C the common mode moves by 1.88 mV, overshoots by 5.1 % and settles within 1 % in
+  2.68 us; over the locked corners and every crossing the overshoot is 2.0 to 6.1 % and the settling 2.1 to
+  3.8 us. It adds about 1.1 s of ngspice time a corner.
+- **The noise row moved from 14.66 to 15.55 pA at tt**: the shorter loads give more flicker (the core's
+  share went from 6.7 to 8.5 pA).
+
+The core was redrawn (R25, R34): VSS p+ guard rings around the input pair and around the V-I quad, a p+
+tap strip along the top n-wells, a VDDA n-well guard on the left edge where ICP and ICN leave the core
+(the side where the rings will sit), and the nulling resistors between the two Miller capacitors. Nets
+whose spans do not overlap share a track, so the channel has 19 tracks for 34 nets. The cell is 301.5 x
+146.5 um (44,182 um2, from 61,461). The failures met while drawing it:
+
+- **The nulling resistors' dummies were left floating** once they moved, because the substrate tap strip
+  no longer reached them. LVS passed, but ngspice met a singular matrix, every stepping method failed and
+  the fallback gave a false operating point (VBP 0.82 V, VCM 6 mV). Fix: the tap strip runs under the right
+  Miller capacitor to the dummies.
+- **The input pair's guard ring was drawn under the top tap strip**, and the two contact rows clashed (403
+  licon.2 and ct.1_b errors). Fix: the ring's top side is left to the strip.
+- **MIM to unrelated met3 (capm.11, 1.34 um)**: the nulling resistors' leads ran too close to the plates.
+  Fix: gaps of 1.4 to 1.6 um.
+- **met3 minimum area (m3.6)**: the guard's drop to the VDDA track had zero length. Fix: it starts 1 um
+  below the track.
+- **LVS on the sense chain**: LVS compares a series chain's summed body with the schematic's l. A head
+  correction for 48 segments (l=3562) against 40 drawn segments (3125 um) failed by 14 %. Fix: the
+  schematic's l follows the drawn chain.
+- **Drop collisions**: the right Miller capacitor and the nulling resistors sit under the load row, and
+  their drops met the loads' drops. Fix: a drop slides along its own strap, a resistor array slides right
+  until its drops are free, and the sense pair slides until no drop crosses its plates.
+- **The Miller fault's build would have redrawn the whole cell** when placement followed the Miller size,
+  a build failure instead of a pm_cm catch. Fix: the Miller capacitors sit in a fixed 37 um room. With the
+  fault (plates 3.7 um) pm_cm reads -16.2 / -17.2 / -12.7 deg at tt / slow / fast.
+
 ## Budgets that moved from the plan, and why
 
 Figures from the schematic runs named in the README's results table (CI run) and in the sections above.
