@@ -1,5 +1,6 @@
 """Known-answer tests of the production trim procedure (tools/trim_production.py) on simulated parts."""
 
+import math
 import os
 import sys
 
@@ -31,9 +32,32 @@ def test_average_of_the_first_difference_is_the_code_in_counts():
     dev = Part(offset_na=2.0, gain_cpn=1.0)
     dev.force_zero_input()
     dev.set_trim(40)                  # gain (2 + 8.5 x 2.5) = 23.25 counts
-    assert tp.average_code(dev, 64) == pytest.approx(23.25, abs=0.1)
+    mean, error = tp.average_code(dev, 64)
+    assert mean == pytest.approx(23.25, abs=error)
     dev.set_trim(23)                  # 2 - 8.5 x 2.5 = -19.25 counts
-    assert tp.average_code(dev, 64) == pytest.approx(-19.25, abs=0.1)
+    mean, error = tp.average_code(dev, 64)
+    assert mean == pytest.approx(-19.25, abs=error)
+
+
+def test_averaging_error_bound():
+    # one run of 64 samples at SUM 1440: 2 x 1416 / 1440 / 64 + 1/32 = 0.0620 counts
+    assert tp.m.S0 == 1416
+    assert tp.averaging_error(64, 1, 1440) == pytest.approx(0.06198, abs=1e-4)
+    # four runs (refused samples between them) and a lower SUM: 2 x 1416 / 1000 x 4 / 58 + 1/32 = 0.2265
+    assert tp.averaging_error(58, 4, 1000) == pytest.approx(0.2265, abs=1e-4)
+
+
+def test_averaging_error_counts_the_runs_and_the_lowest_sum():
+    # every 10th sample refused: of samples 4 to 67, 58 are kept in 7 runs (4-9, 11-19, ..., 61-67)
+    dev = Part(offset_na=0.0, bad_every=10)
+    dev.force_zero_input()
+    mean, error = tp.average_code(dev, 64)
+    twin = Part(offset_na=0.0, bad_every=10)
+    twin.force_zero_input()
+    kept = [total for _, total, valid in twin.read_samples(67)[3:] if valid]
+    assert len(kept) == 58
+    assert error == pytest.approx(2 * tp.m.S0 / min(kept) * 7 / 58 + 1 / 32, rel=1e-12)
+    assert mean == pytest.approx(1.25, abs=error)             # code 32 at zero offset: +0.5 step
 
 
 @pytest.mark.parametrize("offset,code", [(4.9, 30), (-4.9, 33), (0.3, 31), (-0.3, 32), (30.2, 19),
@@ -43,44 +67,116 @@ def test_known_answers(offset, code):
     # 19.42 -> 19, 43.58 -> 44
     assert nearest(offset) == code
     dev = Part(offset)
-    got, res, res_na, seen = tp.trim_part(dev)
-    assert got == code
-    assert res == pytest.approx(offset + (code - 31.5) * 2.5, abs=0.1)
-    assert abs(res) <= 1.25 + 0.1
+    trim = tp.trim_part(dev)
+    assert trim.code == code and trim.reject == ""
+    assert trim.residual == pytest.approx(offset + (code - 31.5) * 2.5, abs=trim.error)
+    assert abs(trim.residual) <= 1.25 + trim.error
+    assert trim.step == pytest.approx(2.5, abs=2 * trim.error)
     assert dev.trim == code or dev.pending[-1][1] == code      # the part is left at the found code
-    assert len(seen) <= 7
+    assert len(trim.seen) <= 9
 
 
 def test_a_gain_off_nominal_moves_the_residual_not_the_code():
     # gain 0.8 count/nA (20 % low): the same code as at G0; the residual in counts shrinks by 0.8, and
     # read through G0 it is 0.8 x 1.15 = 0.92 nA, not the part's 1.15 nA
-    got, res, res_na, _ = tp.trim_part(Part(4.9, gain_cpn=0.8))
-    assert got == 30
-    assert res == pytest.approx(0.8 * 1.15, abs=0.1)
-    assert res_na == pytest.approx(res)
-    got, res, _, _ = tp.trim_part(Part(-4.9, gain_cpn=1.2))
-    assert got == 33
-    assert res == pytest.approx(1.2 * -1.15, abs=0.1)
+    trim = tp.trim_part(Part(4.9, gain_cpn=0.8))
+    assert trim.code == 30 and trim.reject == ""
+    assert trim.residual == pytest.approx(0.8 * 1.15, abs=0.1)
+    assert trim.residual_na == pytest.approx(trim.residual)
+    assert trim.step == pytest.approx(0.8 * 2.5, abs=0.15)      # the step is read at the part's own gain
+    trim = tp.trim_part(Part(-4.9, gain_cpn=1.2))
+    assert trim.code == 33 and trim.reject == ""
+    assert trim.residual == pytest.approx(1.2 * -1.15, abs=0.1)
+    assert trim.step == pytest.approx(1.2 * 2.5, abs=0.15)
 
 
-def test_range_ends():
-    got, res, _, _ = tp.trim_part(Part(100.0))       # beyond +78.75 nA: pinned at code 0
-    assert got == 0 and res > 0
-    got, res, _, _ = tp.trim_part(Part(-100.0))
-    assert got == 63 and res < 0
+# REJECTIONS
+
+@pytest.mark.parametrize("offset,code,side", [(100.0, 0, "above"), (-100.0, 63, "below"),
+                                              (80.0, 0, "above"), (-80.0, 63, "below")])
+def test_a_search_pinned_at_an_end_rejects_the_part(offset, code, side):
+    # the range is +-78.75 nA: at +100 nA code 0 leaves +21.25 counts, at +80 nA +1.25 counts, still
+    # above zero, so zero offset lies outside the range whatever the residual
+    trim = tp.trim_part(Part(offset))
+    assert trim.code == code and trim.reject == "range" and side in trim.reason
+    assert trim.residual == pytest.approx(offset + (code - 31.5) * 2.5, abs=trim.error)
+    assert math.isnan(trim.limit)
+
+
+def test_a_part_just_inside_the_range_end_passes():
+    # +78 nA: code 0 leaves -0.75 counts, code 1 +1.75; bracket (0, 1), code 0 kept
+    trim = tp.trim_part(Part(78.0))
+    assert trim.code == 0 and trim.reject == ""
+    assert trim.residual == pytest.approx(-0.75, abs=trim.error)
+
+
+def missing_32(offset, gain=1.0):
+    # MSB one step heavy: 31 -> 32 is two steps (a missing code at the major carry), every other step one
+    return Part(offset, gain_cpn=gain, weights_na=tp.missing_code_weights(32))
+
+
+def test_missing_code_weights():
+    assert tp.missing_code_weights(32) == [2.5, 5.0, 10.0, 20.0, 40.0, 82.5]
+    assert tp.missing_code_weights(4, step_na=2.0) == [2.0, 4.0, 10.0, 16.0, 32.0, 64.0]
+    for bad in (0, 1, 3, 64):
+        with pytest.raises(ValueError):
+            tp.missing_code_weights(bad)
+
+
+@pytest.mark.parametrize("offset,gain,code,residual", [(0.0, 1.0, 31, -2.5), (0.5, 1.0, 31, -2.0),
+                                                       (-0.5, 1.0, 32, 2.0), (1.0, 1.0, 31, -1.5),
+                                                       (0.5, 0.8, 31, -1.6)])
+def test_a_missing_code_at_the_carry_rejects_a_part_left_beyond_half_a_step(offset, gain, code, residual):
+    # codes 31 and 32 read offset - 2.5 and offset + 2.5 (31 kept on the tie at zero offset); the LSB steps
+    # beside (30 -> 31, 32 -> 33) are 2.5 each, so the limit is half a step plus 2E, about 1.37 counts
+    # (1.12 at gain 0.8, where the residual is 0.8 x -2.0)
+    trim = tp.trim_part(missing_32(offset, gain))
+    assert trim.reject == "residual"
+    assert trim.code == code
+    assert trim.residual == pytest.approx(residual, abs=trim.error)
+    assert trim.step == pytest.approx(2.5 * gain, abs=2 * trim.error)
+    assert trim.limit == pytest.approx(trim.step / 2 + 2 * trim.error)
+    assert {30, 31, 32, 33} <= set(trim.seen)
+
+
+@pytest.mark.parametrize("offset,code,residual", [(2.0, 31, -0.5), (-2.0, 32, 0.5), (1.5, 31, -1.0)])
+def test_a_missing_code_passes_a_part_left_within_half_a_step(offset, code, residual):
+    # +2 nA reads -0.5 / +4.5 at codes 31 / 32, -2 nA -4.5 / +0.5, +1.5 nA -1.0 / +4.0
+    trim = tp.trim_part(missing_32(offset))
+    assert trim.code == code and trim.reject == ""
+    assert trim.residual == pytest.approx(residual, abs=trim.error)
+    assert abs(trim.residual) <= trim.limit
+
+
+def test_a_bracket_on_an_lsb_step_is_judged_against_that_step():
+    # +3.75 nA leaves code 30 at -1.25 and 31 at +1.25 counts (bracket 30 -> 31, an LSB step); the wide
+    # carry two codes away does not enter, and the part passes
+    trim = tp.trim_part(missing_32(3.75))
+    assert trim.code in (30, 31) and trim.reject == ""
+    assert trim.step == pytest.approx(2.5, abs=2 * trim.error)
+    assert 32 not in tp.local_lsb_codes(30)
+
+
+def test_local_lsb_steps_around_a_bracket():
+    assert tp.local_lsb_codes(31) == [30, 32]       # a carry: the LSB steps on both sides
+    assert tp.local_lsb_codes(30) == [30]           # an LSB step: itself
+    assert tp.local_lsb_codes(0) == [0]
+    assert tp.local_lsb_codes(62) == [62]
+    assert tp.local_lsb_codes(63) == [62]           # pinned at the top on zero
+    assert tp.local_lsb_codes(1) == [0, 2]
 
 
 @pytest.mark.parametrize("lag", [2, 3])
 def test_samples_in_flight_after_a_trim_write_are_dropped(lag):
     # the part applies a trim write two or three samples late; the dropped samples cover it
-    got, res, _, _ = tp.trim_part(Part(-4.9, lag=lag))
-    assert got == 33 and res == pytest.approx(-1.15, abs=0.1)
+    trim = tp.trim_part(Part(-4.9, lag=lag))
+    assert trim.code == 33 and trim.residual == pytest.approx(-1.15, abs=0.1) and trim.reject == ""
 
 
 def test_a_few_invalid_samples_are_refused_not_averaged():
     # every 10th sample has VALID low (its CODE would still read a value): refused, trim unchanged
-    got, res, _, _ = tp.trim_part(Part(4.9, bad_every=10))
-    assert got == 30 and res == pytest.approx(1.15, abs=0.1)
+    trim = tp.trim_part(Part(4.9, bad_every=10))
+    assert trim.code == 30 and trim.residual == pytest.approx(1.15, abs=0.1) and trim.reject == ""
 
 
 @pytest.mark.parametrize("dead", ["ring", "iref", "valid_stuck"])
@@ -95,8 +191,34 @@ def test_command_exits_non_zero_on_a_dead_channel(dead, capsys):
     assert "dead channel" in capsys.readouterr().err
 
 
-def test_command_prints_the_code():
+def test_command_prints_the_code(capsys):
     assert tp.main(["--simulate", "-4.9", "--gain", "1.1"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("trim code 33, ") and out.endswith("trim: pass\n")
+
+
+@pytest.mark.parametrize("args,status,reason", [
+    (["--simulate", "100"], 4, "range"), (["--simulate", "-100"], 4, "range"),
+    (["--simulate", "0", "--missing-code", "32"], 5, "residual"),
+    (["--simulate", "40.5", "--missing-code", "16"], 5, "residual"),     # codes 15 / 16 read -2.0 / +3.0
+])
+def test_command_exits_with_the_rejection(args, status, reason, capsys):
+    assert tp.main(args) == status
+    out = capsys.readouterr()
+    assert out.out.startswith("trim code ") and "pass" not in out.out
+    assert f"part rejected ({reason})" in out.err
+
+
+def test_command_passes_a_missing_code_part_within_half_a_step(capsys):
+    assert tp.main(["--simulate", "2", "--missing-code", "32"]) == 0
+    assert capsys.readouterr().out.endswith("trim: pass\n")
+
+
+@pytest.mark.parametrize("code", ["3", "64", "x"])
+def test_command_refuses_a_bad_missing_code(code, capsys):
+    with pytest.raises(SystemExit) as e:
+        tp.main(["--simulate", "0", "--missing-code", code])
+    assert e.value.code == 2
 
 
 class Garbled(Part):
@@ -174,7 +296,9 @@ def fitted_gain(dev, seen):
 def test_a_part_in_icarus_trims_within_one_step(seed):
     with tp.LogicPart(seed) as dev:
         assert 0.9 <= dev.unit_ratio <= 1.1
-        code, res, res_na, seen = tp.trim_part(dev)
+        trim = tp.trim_part(dev)
+    code, res, res_na, seen = trim.code, trim.residual, trim.residual_na, trim.seen
+    assert trim.reject == ""
     nearest = min(range(64), key=lambda c: abs(dev.residual_na(c)))
     left = dev.residual_na(code)
     # the code found nulls the part's own offset: within half a step, and the nearest code but for a tie

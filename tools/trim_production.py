@@ -18,16 +18,36 @@ the code whose average lies nearest zero is kept. The search nulls CODE itself, 
 not move the result; the residual is reported in counts, and in nA through the nominal gain G0 = 1
 count/nA.
 
-A dead channel (a stopped ring, a missing IREF, a stuck common mode: VALID low or SUM out of window) fails
-the part: DeadChannel is raised and the command exits with status 3, never with a code.
+Each average carries its error bound E (counts). Over a run of consecutive kept samples the first
+differences add up to each ring's phase advance within one cycle, so dP - dN is off by less than two
+cycles a run, S0 / SUM counts each; CODE's rounding adds at most half an LSB (1/32 count) a sample. So
+E = 2 (S0 / SUM_min) runs / n_kept + 1/32, about 0.06 count for 64 samples in one run. The channel's own
+noise is not in E (30 pA rms in band, under 0.03 count over 64 ms).
 
-Command line: `python3 tools/trim_production.py --simulate OFFSET_NA [--gain G] [--dead ring|iref]` runs the
-procedure on the simulated part below, and `--logic-part SEED [--dead ring|iref]` on the real-number model
-of the analog chain with rovcco_dig in Icarus, one part drawn from SEED (the interface that a tester's
-driver implements is the same).
+The part then passes or fails:
+- range: the search is pinned at code 0 with the average still above zero, or at code 63 with it still
+  below zero, so zero offset lies outside the trim range;
+- residual: |residual| exceeds half the local LSB step plus 2 E (E of the residual, and half of the
+  step's). The local LSB step is the mean of the steps from an even code to the next odd one among the
+  three steps around the bracket (c - 1 to c, c to c + 1, c + 1 to c + 2, with c the bracket's lower code),
+  measured on this part at its own gain. A bracket at a carry (c odd) is judged against the two LSB steps
+  beside it, so a missing code at the carry (a step of two LSB) rejects a part left more than half an LSB
+  from zero; a bracket on an LSB step (c even) is that step itself.
+
+A dead channel (a stopped ring, a missing IREF, a stuck common mode: VALID low or SUM out of window) fails
+the part: DeadChannel is raised, never a code.
+
+Exit status of the command: 0 trimmed and passed, 3 dead channel, 4 rejected for range, 5 rejected for
+residual (2 for a bad command line). A rejected part still prints its code and residual.
+
+Command line: `python3 tools/trim_production.py --simulate OFFSET_NA [--gain G] [--dead ring|iref]
+[--missing-code C]` runs the procedure on the simulated part below, and `--logic-part SEED [--dead ring|iref]`
+on the real-number model of the analog chain with rovcco_dig in Icarus, one part drawn from SEED (the
+interface that a tester's driver implements is the same).
 """
 
 import argparse
+import dataclasses
 import math
 import os
 import shutil
@@ -69,12 +89,15 @@ def encode_code(counts):
 
 
 def average_code(dev, n=N_AVG, drop=N_DROP):
-    """Mean CODE (counts) over the good samples of n; raises DeadChannel when too few pass."""
+    """(mean CODE, its error bound E), both in counts, over the good samples of n; raises DeadChannel when
+    too few pass."""
     samples = dev.read_samples(n + drop)
     if samples is None or len(samples) != n + drop:
         raise DeadChannel(f"asked for {n + drop} samples, got "
                           f"{'none' if samples is None else len(samples)}")
-    good = []
+    good, sums = [], []
+    runs = 0
+    previous_good = False
     refused = {"valid": 0, "sum": 0}
     for s in samples[drop:]:
         try:
@@ -84,33 +107,88 @@ def average_code(dev, n=N_AVG, drop=N_DROP):
         counts = decode_code(word)
         if valid not in (0, 1, True, False):
             raise DeadChannel(f"VALID {valid!r} is not a bit")
+        kept = False
         if not valid:
             refused["valid"] += 1
-            continue
-        if not SUM_LO <= total <= SUM_HI:
+        elif not SUM_LO <= total <= SUM_HI:
             refused["sum"] += 1
-            continue
-        good.append(counts)
+        else:
+            kept = True
+            good.append(counts)
+            sums.append(total)
+            runs += not previous_good
+        previous_good = kept
     if len(good) < MIN_GOOD * n:
         raise DeadChannel(f"{len(good)} of {n} samples usable (VALID low {refused['valid']}, "
                           f"SUM outside [{SUM_LO:.0f}, {SUM_HI:.0f}] {refused['sum']})")
-    return float(np.mean(good))
+    return float(np.mean(good)), averaging_error(len(good), runs, min(sums))
+
+
+def averaging_error(kept, runs, sum_min):
+    """Bound (counts) on the mean of `kept` first-difference codes in `runs` runs of consecutive samples."""
+    return 2.0 * m.S0 / sum_min * runs / kept + CODE_LSB / 2
+
+
+@dataclasses.dataclass
+class Trim:
+    code: int              # trim code left in the part
+    residual: float        # mean CODE at that code, counts
+    residual_na: float     # the same through G0
+    seen: dict             # {code: mean CODE} of every code measured
+    error: float           # largest averaging error E of the codes judged, counts
+    step: float            # local LSB step, counts (nan when pinned)
+    limit: float           # residual allowed, step / 2 + 2 E (nan when pinned)
+    reject: str            # "" for a good part, else "range" or "residual"
+    reason: str
+
+
+def local_lsb_codes(bracket, top=m.TRIM_CODES - 1):
+    """The LSB steps (even code e to e + 1) among the steps around the bracket (bracket, bracket + 1)."""
+    return [e for e in (bracket - 1, bracket, bracket + 1) if e % 2 == 0 and 0 <= e < top]
 
 
 def trim_part(dev, n=N_AVG):
-    """Trim one part. Returns (code, residual in counts, residual in nA through G0, {code: mean})."""
+    """Trim one part and judge it. Returns a Trim; raises DeadChannel."""
+    top = m.TRIM_CODES - 1
+    errors = {}
     dev.force_zero_input()
 
     def at_code(c):
         dev.set_trim(c)
-        return average_code(dev, n)
+        mean, errors[c] = average_code(dev, n)
+        return mean
 
     try:
         code, res, seen = m.search_code(at_code)
     except m.MeasureError as e:
         raise DeadChannel(str(e)) from None
+
+    # PINNED AT AN END
+    if (code == 0 and res > 0) or (code == top and res < 0):
+        dev.set_trim(code)
+        side = "above" if res > 0 else "below"
+        return Trim(code, res, res / G0_CPN, seen, errors[code], math.nan, math.nan, "range",
+                    f"pinned at code {code} with the offset still {side} zero")
+
+    # LOCAL LSB STEP
+    bracket = code if res <= 0 else code - 1
+    steps = []
+    for e in local_lsb_codes(bracket, top):
+        for c in (e, e + 1):
+            if c not in seen:
+                seen[c] = at_code(c)
+        steps.append(seen[e + 1] - seen[e])
     dev.set_trim(code)
-    return code, res, res / G0_CPN, seen
+    if not steps:
+        raise DeadChannel(f"no LSB step beside code {code}")
+    step = float(np.mean(steps))
+    judged = {code} | {c for e in local_lsb_codes(bracket, top) for c in (e, e + 1)}
+    error = max(errors[c] for c in judged)
+    limit = step / 2 + 2 * error
+    if abs(res) > limit:
+        return Trim(code, res, res / G0_CPN, seen, error, step, limit, "residual",
+                    f"residual {res:+.3f} counts beyond half the local LSB step {step:.3f} plus 2 x {error:.3f}")
+    return Trim(code, res, res / G0_CPN, seen, error, step, limit, "", "")
 
 
 # ---------------------------------------------------------------- a simulated part
@@ -118,14 +196,20 @@ def trim_part(dev, n=N_AVG):
 class SimulatedPart:
     """The channel at zero input as the digital block sees it: two rings around f0, the first difference
     of each ring's count every 1 ms (integrate and dump, the phase carried over), SUM, CODE and VALID as in
-    the RTL. offset_na and gain_cpn set CODE = gain (offset + (trim - 31.5) step) in counts.
+    the RTL. offset_na and gain_cpn set CODE = gain (offset + dac(trim)) in counts, dac(trim) the sum of the
+    set bits' weights less half their total: (trim - 31.5) step with the default weights step x 2^b.
 
     dead = "ring": RINGN stopped; "iref": both rings at 12 % of f0 (no reference current);
     "valid_stuck": IREF missing and VALID stuck high (only the SUM window catches it)."""
 
     def __init__(self, offset_na, gain_cpn=1.0, step_na=2.5, f0=720e3, fs=1e3, dead=None, lag=1,
-                 bad_every=0, seed=1):
+                 bad_every=0, seed=1, weights_na=None):
         self.offset, self.gain, self.step, self.f0, self.fs = offset_na, gain_cpn, step_na, f0, fs
+        if weights_na is None:
+            weights_na = [step_na * (1 << b) for b in range(m.TRIM_BITS)]
+        if len(weights_na) != m.TRIM_BITS:
+            raise ValueError(f"{len(weights_na)} bit weights, not {m.TRIM_BITS}")
+        self.weights = [float(w) for w in weights_na]
         self.dead, self.lag, self.bad_every = dead, lag, bad_every
         self.trim = 32
         self.pending = []           # trim values that take effect after `lag` samples
@@ -139,6 +223,13 @@ class SimulatedPart:
             raise ValueError(f"trim code {code}")
         self.pending.append([self.lag, code])
 
+    def dac_na(self, code):
+        """The DAC's input-referred share at `code` (nA)."""
+        return sum(w for b, w in enumerate(self.weights) if code >> b & 1) - sum(self.weights) / 2
+
+    def residual_na(self, code):
+        return self.offset + self.dac_na(code)
+
     def force_zero_input(self):
         self.zero = True
 
@@ -149,7 +240,7 @@ class SimulatedPart:
             self.trim = self.pending.pop(0)[1]
         if not self.zero:
             raise RuntimeError("input not forced to zero")
-        counts = self.gain * (self.offset + (self.trim - 31.5) * self.step)
+        counts = self.gain * self.residual_na(self.trim)
         r = counts / m.S0
         fp, fn = self.f0 * (1 + r), self.f0 * (1 - r)
         if self.dead == "ring":
@@ -331,6 +422,17 @@ class LogicPart:
         self.close()
 
 
+EXIT_STATUS = {"": 0, "dead": 3, "range": 4, "residual": 5}
+
+
+def missing_code_weights(code, step_na=2.5):
+    """Bit weights (nA) of a DAC whose carry into `code` (a power of two) is one step too large, so that
+    the code below it is missing."""
+    if code < 2 or code >= m.TRIM_CODES or code & (code - 1):
+        raise ValueError(f"--missing-code {code}: a carry needs a power of two from 2 to 32")
+    return [step_na * ((1 << b) + (1 << b == code)) for b in range(m.TRIM_BITS)]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     part = ap.add_mutually_exclusive_group(required=True)
@@ -340,25 +442,37 @@ def main(argv=None):
                       help="trim the model with rovcco_dig in Icarus, one part drawn from SEED")
     ap.add_argument("--gain", type=float, default=1.0, help="simulated part's gain, count/nA")
     ap.add_argument("--dead", choices=["ring", "iref", "valid_stuck"], help="simulate a dead channel")
+    ap.add_argument("--missing-code", type=int, metavar="C",
+                    help="simulated part's carry into code C (a power of two) one step too large")
     ap.add_argument("-n", type=int, default=N_AVG, help="samples averaged a code")
     a = ap.parse_args(argv)
     if a.logic_part is not None:
-        if a.dead == "valid_stuck":
-            ap.error("--dead valid_stuck is a simulated part's fault; the logic part has ring and iref")
+        if a.dead == "valid_stuck" or a.missing_code is not None:
+            ap.error("--dead valid_stuck and --missing-code are a simulated part's; the logic part has "
+                     "--dead ring and iref")
         dev = LogicPart(a.logic_part, dead=a.dead)
     else:
-        dev = SimulatedPart(a.simulate, a.gain, dead=a.dead)
+        try:
+            weights = None if a.missing_code is None else missing_code_weights(a.missing_code)
+        except ValueError as e:
+            ap.error(str(e))
+        dev = SimulatedPart(a.simulate, a.gain, dead=a.dead, weights_na=weights)
     try:
-        code, res, res_na, seen = trim_part(dev, a.n)
+        trim = trim_part(dev, a.n)
     except DeadChannel as e:
         print(f"trim: dead channel, part rejected: {e}", file=sys.stderr)
-        return 3
+        return EXIT_STATUS["dead"]
     finally:
         if isinstance(dev, LogicPart):
             dev.close()
-    print(f"trim code {code}, residual {res:+.3f} counts ({res_na:+.2f} nA at G0), {len(seen)} codes tried")
-    return 0
-
+    step = "" if math.isnan(trim.step) else f"local LSB step {trim.step:.3f} counts, "
+    print(f"trim code {trim.code}, residual {trim.residual:+.3f} counts ({trim.residual_na:+.2f} nA at G0), "
+          f"{step}averaging error {trim.error:.3f} counts, {len(trim.seen)} codes tried")
+    if trim.reject:
+        print(f"trim: part rejected ({trim.reject}): {trim.reason}", file=sys.stderr)
+    else:
+        print("trim: pass")
+    return EXIT_STATUS[trim.reject]
 
 if __name__ == "__main__":
     sys.exit(main())
