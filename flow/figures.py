@@ -37,6 +37,49 @@ def read_slacks(text, source):
     return slacks
 
 
+CHECK_BEGIN = "check_setup begin"
+CHECK_END = "check_setup end"
+CHECK_HEADING = re.compile(r"^Warning: There (is|are) (\d+) (.+?)\.$")
+
+
+def read_setup_checks(text, source):
+    """{warning: [items]} of check_setup -verbose between its fences; every line must be read."""
+    lines = text.splitlines()
+    begins = [n for n, line in enumerate(lines) if line.strip() == CHECK_BEGIN]
+    ends = [n for n, line in enumerate(lines) if line.strip() == CHECK_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise FigureError(f"{source}: no complete check_setup report "
+                          f"({len(begins)} '{CHECK_BEGIN}', {len(ends)} '{CHECK_END}')")
+    checks, counts, heading = {}, {}, None
+    for line in lines[begins[0] + 1:ends[0]]:
+        if not line.strip():
+            continue
+        match = CHECK_HEADING.match(line.strip())
+        if match and not line[0].isspace():
+            heading = match.group(3)
+            if heading in checks:
+                raise FigureError(f"{source}: check_setup reports '{heading}' twice")
+            checks[heading] = []
+            counts[heading] = int(match.group(2))
+        elif line[0].isspace() and heading is not None:
+            checks[heading].append(line.strip())
+        else:
+            raise FigureError(f"{source}: unread line in the check_setup report: {line.strip()!r}")
+    for heading, items in checks.items():
+        if len(items) != counts[heading]:
+            raise FigureError(f"{source}: check_setup counts {counts[heading]} {heading}, lists {len(items)}")
+    return checks
+
+
+def constraint_faults(checks, source):
+    """Refuse a log whose check_setup found anything: an unclocked register pin or an unconstrained endpoint
+    (a lost ring clock), or any other missing constraint."""
+    if checks:
+        found = "; ".join(f"{len(items)} {heading} ({', '.join(items[:3])}{', ...' if len(items) > 3 else ''})"
+                          for heading, items in checks.items())
+        raise FigureError(f"{source}: check_setup: {found}")
+
+
 def read_metrics(text, source):
     try:
         metrics = json.loads(text)
@@ -78,6 +121,8 @@ def block_size(metrics, source):
 def report(slow, fast, route, final):
     drc, antenna = route_violations(read_metrics(route[1], route[0]), route[0])
     size = block_size(read_metrics(final[1], final[0]), final[0])
+    for path, text in (slow, fast):
+        constraint_faults(read_setup_checks(text, path), path)
     slow_slacks = read_slacks(slow[1], slow[0])
     fast_slacks = read_slacks(fast[1], fast[0])
     return [
@@ -87,6 +132,7 @@ def report(slow, fast, route, final):
         f"hold_slack_fast_ns = {fast_slacks['hold']:.4f}",
         f"violations = {drc + antenna}",
         f"detailed route: {drc} DRC violations, {antenna} antenna nets",
+        "constraints: no unclocked register pin, no unconstrained endpoint at slow and fast (check_setup)",
         f"cells: {size['cells']} ({size['taps']} of them tap cells), cell area {size['cell_area']:.0f} um^2",
         f"core area: {size['core_area']:.0f} um^2",
     ]

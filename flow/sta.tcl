@@ -17,7 +17,20 @@ set_timing_derate -late 1.05
 
 report_checks -path_delay max -group_path_count 1 -format end
 report_checks -path_delay min -group_path_count 1 -format end
-check_setup -verbose
+
+# CONSTRAINT CHECKS
+# check_setup prints nothing when every register is clocked and every endpoint constrained, so its report is
+# fenced (figures.py refuses a log without both fences). It goes through a file to keep its lines between
+# the fences, since OpenSTA's report and Tcl's puts are buffered apart.
+close [file tempfile check_path]
+check_setup -verbose > $check_path
+set check_file [open $check_path]
+set check_report [read $check_file]
+close $check_file
+file delete $check_path
+puts "check_setup begin"
+puts -nonewline $check_report
+puts "check_setup end"
 
 puts "setup_ns [format %.4f [worst_slack -max]]"
 puts "hold_ns [format %.4f [worst_slack -min]]"
