@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module rovcco_model #(
-    parameter string PARAMS = "model/params_tt.txt"  // block-run parameters of one corner (tools/model_bench.py)
+    parameter string PARAMS = "model/params_tt.txt"  // block-run parameters of one corner (benches/model_bench.py)
 ) (
     input  real        iin,        // sensor current, A, positive out of the sensor into INP
     input  real        iref,       // reference current, A

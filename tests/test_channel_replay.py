@@ -1,4 +1,4 @@
-"""The channel bench's replay of recorded edges into the logic (tools/channel_bench.py, benches/tb_channel_replay.sv)."""
+"""The channel bench's replay of recorded edges into the logic (benches/channel_bench.py, benches/tb_channel_replay.sv)."""
 
 import os
 import shutil
@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import channel_bench as cb  # noqa: E402
 import measure as m  # noqa: E402
 
@@ -120,9 +121,9 @@ def test_replay_stopped_ring_reads_invalid(vvp, tmp_path):
 
 
 def test_replay_refuses_a_garbled_event_file(vvp, tmp_path):
-    with pytest.raises(cb.tb.BenchError, match="failed"):
+    with pytest.raises(cb.sim.BenchError, match="failed"):
         cb.replay(vvp, str(tmp_path), "lvl", "0.0 clk 0\n1.0 clk\n")
-    with pytest.raises(cb.tb.BenchError, match="failed"):
+    with pytest.raises(cb.sim.BenchError, match="failed"):
         cb.replay(vvp, str(tmp_path), "lvl", "5.0 clk 0\n1.0 clk 1\n")
-    with pytest.raises(cb.tb.BenchError, match="failed"):
+    with pytest.raises(cb.sim.BenchError, match="failed"):
         cb.replay(vvp, str(tmp_path), "lvl", "0.0 clock 0\n")

@@ -1,11 +1,11 @@
-"""Tests of the logic bench's runner (tools/logic_bench.py): the parse of the bench's output and its failures."""
+"""Tests of the logic bench's runner (benches/logic_bench.py): the parse of the bench's output and its failures."""
 
 import os
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import logic_bench as lb  # noqa: E402
 
 

@@ -1,4 +1,4 @@
-"""The real-number model (model/rovcco_model.sv) and the model bench's measurements (tools/model_bench.py)."""
+"""The real-number model (model/rovcco_model.sv) and the model bench's measurements (benches/model_bench.py)."""
 
 import os
 import pathlib
@@ -12,6 +12,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import measure as m  # noqa: E402
 import model_bench as mb  # noqa: E402
 
@@ -209,17 +210,17 @@ def test_params_round_trip_through_the_model(tmp_path):
 
 
 def test_signoff_env_refuses_a_run_outside_signoff(monkeypatch, tmp_path):
-    import trim_bench as tb
+    import simulation as sim
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(k, raising=False)
-    with pytest.raises(tb.BenchError, match="SIGNOFF_HEADER"):
-        tb.signoff_env("SIGNOFF_VDD")
+    with pytest.raises(sim.BenchError, match="SIGNOFF_HEADER"):
+        sim.signoff_env("SIGNOFF_VDD")
     (tmp_path / "h.spice").write_text("* tt\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", ".")
-    with pytest.raises(tb.BenchError, match="SIGNOFF_VDD"):
-        tb.signoff_env("SIGNOFF_VDD")
+    with pytest.raises(sim.BenchError, match="SIGNOFF_VDD"):
+        sim.signoff_env("SIGNOFF_VDD")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    header, netlist, workdir, env = tb.signoff_env("SIGNOFF_VDD")
+    header, netlist, workdir, env = sim.signoff_env("SIGNOFF_VDD")
     assert header == "* tt\n" and os.path.isabs(netlist) and env == {"SIGNOFF_VDD": "1.8"}

@@ -1,4 +1,4 @@
-"""The logic in Icarus: the signoff logic bench (tools/logic_bench.py) must run clean."""
+"""The logic in Icarus: the signoff logic bench (benches/logic_bench.py) must run clean."""
 
 import pathlib
 import re
@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 def test_logic_bench_runs_clean(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is missing: the logic bench cannot run"
-    r = subprocess.run([sys.executable, "tools/logic_bench.py", "--work", str(tmp_path)], cwd=ROOT,
+    r = subprocess.run([sys.executable, "benches/logic_bench.py", "--work", str(tmp_path)], cwd=ROOT,
                        capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"^failures = 0$", r.stdout, re.M), r.stdout

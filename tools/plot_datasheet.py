@@ -196,7 +196,7 @@ def load_startup(folder):
 
 def load_sndr(folder):
     """The model bench's tone records at every corner: (frequency, power in dBc, SNDR) each."""
-    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
     import model_bench
 
     spectra, kinds = {}, set()

@@ -36,20 +36,17 @@ SIGNOFF_TEMP, SIGNOFF_SEED. Starts in the repo root.
 
 import os
 import re
-import subprocess
 import sys
 import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 import measure as m  # noqa: E402
+from simulation import CM_TOL, BenchError, chain_text, run_deck, signoff_env  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP = "cells/rovcco.spice"             # the whole analog chain (the analog top)
 SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8     # the single trim: 27 C, 1.8 V
 I_TEST_NA = 600.0                       # gain from +-600 nA in the same run (R7)
-CM_TOL = 0.1                            # V, output common mode against VCM
 # Timing: the chain starts at its .op and the rings from the .ic kick at their steady period (tt runs:
 # the first period within 0.01 % of the rest), so 1 us is skipped and ~7 periods at 0.7 MHz are averaged;
 # the period jitter of the integration (~0.2 ns) then moves a code by ~0.03 counts. At +-600 nA the slow
@@ -59,74 +56,6 @@ T_STOP = 12e-6                          # s, zero-input levels with no reference
 T_STOP_FS = 21e-6                       # s, +-600 nA levels
 T_STEP = 10e-9                          # s: tran step (maximum step)
 MAJOR_CARRIES = ((15, 16), (31, 32), (47, 48))  # bit 4 and bit 5 carries, measured directly (R20)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ---------------------------------------------------------------- netlist assembly
-
-def subckts_in(text):
-    return {s.lower() for s in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def inline(path, known, seen=None):
-    """Text of `path` with its .include lines resolved: a file whose subcircuits are all in `known` (the
-    leaf cells that signoff supplies in SIGNOFF_NETLIST) is dropped, any other is inlined once."""
-    seen = set() if seen is None else seen
-    full = path if os.path.isabs(path) else os.path.join(ROOT, path)
-    if full in seen:
-        return ""
-    seen.add(full)
-    try:
-        text = open(full).read()
-    except OSError as e:
-        raise BenchError(f"cannot read {path}: {e}") from None
-    out = []
-    for line in text.splitlines():
-        mm = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
-        if mm:
-            inc = mm.group(1).replace("$ROOT/", "")
-            inc_full = inc if os.path.isabs(inc) else os.path.join(ROOT, inc)
-            try:
-                defs = subckts_in(open(inc_full).read())
-            except OSError as e:
-                raise BenchError(f"cannot read {inc} (included by {path}): {e}") from None
-            if defs and defs <= known:
-                out.append(f"* {line.strip()}: supplied by signoff")
-                continue
-            out.append(inline(inc, known | subckts_in("\n".join(out)), seen))
-            continue
-        out.append(line)
-    return "\n".join(out)
-
-
-def chain_text(netlist_path):
-    """The levels above the leaf cells: frontend, cco and rovcco, with leaf cells left to the netlist."""
-    known = subckts_in(open(netlist_path).read())
-    parts = []
-    for f in ("cells/frontend.spice", "cells/cco.spice", TOP):
-        body = inline(f, known | subckts_in("\n".join(parts)))
-        new = subckts_in(body) - known - subckts_in("\n".join(parts))
-        if new:
-            parts.append(body)
-    text = "\n".join(parts)
-    if "rovcco" not in subckts_in(text) | known:
-        raise BenchError(f"{TOP} defines no subckt rovcco")
-    return text
-
-
-def signoff_env(*extra):
-    """What signoff hands a command bench: (header text, netlist path, run folder, {SIGNOFF_name: value} of
-    the extra names). Raises BenchError when a variable is missing (a run outside signoff)."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") + extra
-    missing = [k for k in names if k not in os.environ]
-    if missing:
-        raise BenchError(f"{missing[0]} is not set (run it through signoff)")
-    header = open(os.environ["SIGNOFF_HEADER"]).read()
-    return (header, os.path.abspath(os.environ["SIGNOFF_NETLIST"]), os.path.abspath(os.environ["SIGNOFF_DIR"]),
-            {k: os.environ[k] for k in extra})
 
 
 def header_at(header_text, temp, vdd):
@@ -203,21 +132,6 @@ def deck(header_text, netlist_path, chain, vdd, jobs, tag):
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def run_deck(text, tag, workdir):
-    path = os.path.join(workdir, f"{tag}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    log = os.path.join(workdir, f"{tag}.log")
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=lf, stderr=subprocess.STDOUT)
-    out = open(log).read()
-    bad = [l for l in out.splitlines()
-           if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|aborted", l, re.I)]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {tag} (exit {r.returncode}): " + "; ".join(bad[:3]) +
-                         f" (see {log})")
 
 
 def read_level(path, vdd):

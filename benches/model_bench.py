@@ -9,11 +9,11 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 import measure as m  # noqa: E402
-import trim_bench as tb  # noqa: E402
+import simulation as sim  # noqa: E402
 
-ROOT = tb.ROOT
+ROOT = sim.ROOT
 RTL = ["rtl/rovcco_gray_counter.sv", "rtl/rovcco_dig.sv"]
 MODEL = ["model/rovcco_model.sv", "benches/tb_rovcco_model.sv"]
 
@@ -344,7 +344,7 @@ def gain_err_pct(g_model, g_ref):
 
 
 def params_text(corner, it, ioff, iu, k_tab, f_tab):
-    lines = [f"# rovcco_model parameters at corner {corner}, written by tools/model_bench.py from its block runs",
+    lines = [f"# rovcco_model parameters at corner {corner}, written by benches/model_bench.py from its block runs",
              f"it {it:.6e}", f"ioff {ioff:.6e}", f"iu {iu:.6e}"]
     lines += [f"k {x:.6e} {k:.6f}" for x, k in k_tab]
     lines += [f"f {i:.6e} {f:.6e}" for i, f in f_tab]
@@ -356,7 +356,7 @@ def params_text(corner, it, ioff, iu, k_tab, f_tab):
 def run_model(workdir, params, noise_rows, samples):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
-            raise tb.BenchError(f"{tool} is missing")
+            raise sim.BenchError(f"{tool} is missing")
     with open(os.path.join(workdir, "model.params"), "w") as f:
         f.write(params)
     np.savetxt(os.path.join(workdir, "model_noise.txt"), noise_rows, fmt="%.6e")
@@ -364,14 +364,14 @@ def run_model(workdir, params, noise_rows, samples):
     r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, p) for p in RTL + MODEL],
                        capture_output=True, text=True)
     if r.returncode:
-        raise tb.BenchError(f"iverilog failed: {r.stderr.strip()}")
+        raise sim.BenchError(f"iverilog failed: {r.stderr.strip()}")
     r = subprocess.run(["vvp", "-n", vvp, "+noise=model_noise.txt", "+out=model_codes.txt",
                         f"+samples={samples}", f"+tone={TONE_HZ:g}"], cwd=workdir, capture_output=True,
                        text=True, timeout=900)
     with open(os.path.join(workdir, "model.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     if r.returncode or "done" not in r.stdout.split():
-        raise tb.BenchError(f"the model run failed (exit {r.returncode}): {r.stdout[-300:]} {r.stderr[-300:]}")
+        raise sim.BenchError(f"the model run failed (exit {r.returncode}): {r.stdout[-300:]} {r.stderr[-300:]}")
     rec = m.read_records(r.stdout, ["code_p600", "code_n600", "bad_static", "bad_tone"])
     codes = np.loadtxt(os.path.join(workdir, "model_codes.txt"), ndmin=1)
     if codes.size != samples:
@@ -382,9 +382,9 @@ def run_model(workdir, params, noise_rows, samples):
 def main():
     t_start = time.time()
     try:
-        header, netlist, workdir, env = tb.signoff_env("SIGNOFF_VDD", "SIGNOFF_CORNER")
+        header, netlist, workdir, env = sim.signoff_env("SIGNOFF_VDD", "SIGNOFF_CORNER")
         vdd = float(env["SIGNOFF_VDD"])
-        chain = tb.chain_text(netlist)
+        chain = sim.chain_text(netlist)
         for f in ("device_noise_p.txt", "device_noise_n.txt", "input_noise.txt", "model_codes.txt"):
             if os.path.exists(os.path.join(workdir, f)):
                 os.remove(os.path.join(workdir, f))
@@ -394,7 +394,7 @@ def main():
                  "dac": dac_deck(vdd), "input_noise": input_noise_deck(vdd),
                  "device_noise": device_noise_deck(vdd, IR_IDLE)}
         with concurrent.futures.ThreadPoolExecutor(3) as pool:
-            jobs = {tag: pool.submit(tb.run_deck, full_deck(tag, header, netlist, chain, body, ctl), tag, workdir)
+            jobs = {tag: pool.submit(sim.run_deck, full_deck(tag, header, netlist, chain, body, ctl), tag, workdir)
                     for tag, (body, ctl, _) in decks.items()}
             for j in jobs.values():
                 j.result()
@@ -416,7 +416,7 @@ def main():
         for tag in ("n600", "p600"):
             fp, fn = rec[f"ref_{tag}_fp"], rec[f"ref_{tag}_fn"]
             m.check_ring_sum(fp, fn)
-            if abs(rec[f"ref_{tag}_cm"]) > tb.CM_TOL:
+            if abs(rec[f"ref_{tag}_cm"]) > sim.CM_TOL:
                 raise m.MeasureError(f"reference at {tag}: output common mode {rec[f'ref_{tag}_cm']:+.3f} V off")
             x[tag] = m.ratio_code(fp, fn)
         g_ref = (x["p600"] - x["n600"]) / (2 * I_FS_NA)
@@ -444,7 +444,7 @@ def main():
         g_model = (mrec["code_p600"] - mrec["code_n600"]) / (2 * I_FS_NA)
         err = gain_err_pct(g_model, g_ref)
         sndr = sndr_db(codes, FS, TONE_HZ, BAND)
-    except (tb.BenchError, m.MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as e:
+    except (sim.BenchError, m.MeasureError, OSError, ValueError, subprocess.TimeoutExpired) as e:
         print(f"model bench: {e}", file=sys.stderr)
         return 1
 

@@ -11,11 +11,11 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 import measure as m  # noqa: E402
-import trim_bench as tb  # noqa: E402
+import simulation as sim  # noqa: E402
 
-ROOT = tb.ROOT
+ROOT = sim.ROOT
 RTL = ["rtl/rovcco_gray_counter.sv", "rtl/rovcco_dig.sv", "benches/tb_channel_replay.sv"]
 WAVES = ("clk", "rst_n", "ringp", "ringn")
 I_TEST_NA = 600.0
@@ -169,12 +169,12 @@ def replay_events(t, waves, level, reads):
 def compile_replay(workdir):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
-            raise tb.BenchError(f"{tool} is missing")
+            raise sim.BenchError(f"{tool} is missing")
     vvp = os.path.join(workdir, "replay.vvp")
     r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, p) for p in RTL],
                        capture_output=True, text=True)
     if r.returncode:
-        raise tb.BenchError(f"iverilog failed: {r.stderr.strip()}")
+        raise sim.BenchError(f"iverilog failed: {r.stderr.strip()}")
     return vvp
 
 
@@ -188,7 +188,7 @@ def replay(vvp, workdir, tag, events):
     with open(os.path.join(workdir, f"{tag}_replay.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     if r.returncode or "done" not in r.stdout.split():
-        raise tb.BenchError(f"the replay of {tag} failed (exit {r.returncode}): {(r.stdout + r.stderr)[-300:]}")
+        raise sim.BenchError(f"the replay of {tag} failed (exit {r.returncode}): {(r.stdout + r.stderr)[-300:]}")
     names = [f"{k}_{q}" for k in ("d", "m") for q in ("code", "sum", "valid")] + ["valid_rise"]
     rec = m.read_records(r.stdout, names)
     rec["valid_rise"] = rec["valid_rise"] * 1e-9 if rec["valid_rise"] >= 0 else -1.0
@@ -254,16 +254,16 @@ def main(argv=None):
     args = ap.parse_args(argv)
     t_start = time.time()
     try:
-        header, netlist, workdir, env = tb.signoff_env("SIGNOFF_VDD")
+        header, netlist, workdir, env = sim.signoff_env("SIGNOFF_VDD")
         vdd = float(env["SIGNOFF_VDD"])
-        chain = tb.chain_text(netlist)
+        chain = sim.chain_text(netlist)
         decks = [deck(header, netlist, chain, vdd, level, args.reltol, args.max_step) for level in ("p600", "n600")]
         for tag, _, _ in decks:
             for f in (f"{tag}.log", f"{tag}_waves.txt", f"{tag}_events.txt", f"{tag}_replay.log"):
                 if os.path.exists(os.path.join(workdir, f)):
                     os.remove(os.path.join(workdir, f))
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            jobs = [pool.submit(tb.run_deck, text, tag, workdir) for tag, text, _ in decks]
+            jobs = [pool.submit(sim.run_deck, text, tag, workdir) for tag, text, _ in decks]
             for j in jobs:
                 j.result()
         vvp = compile_replay(workdir)
@@ -290,7 +290,7 @@ def main(argv=None):
         gain = m.channel_gain_cpn(fig["p600"]["code_m"], fig["n600"]["code_m"], I_TEST_NA)
         ring_ratio = ((fig["p600"]["fp"] - fig["p600"]["fn"]) / (fig["p600"]["fp"] + fig["p600"]["fn"]) -
                       (pu["fp"] - pu["fn"]) / (pu["fp"] + pu["fn"])) / (2 * I_TEST_NA)
-    except (tb.BenchError, m.MeasureError, OSError, ValueError) as e:
+    except (sim.BenchError, m.MeasureError, OSError, ValueError) as e:
         print(f"channel bench: {e}", file=sys.stderr)
         return 1
     print(f"gain_cpn = {gain:.5f}")
