@@ -5,7 +5,12 @@
 * (Rs 1k + (Rct 10M || Cdl 100n) between INP and INN, the input current source across it; positive Iin
 * flows out of the sensor into INP). IREF 1 uA from a bench source with 1 GOhm across it; TRIM at 32
 * (mid-scale) through 10 kOhm; VDDA from {vdd} through 1 Ohm.
-* Each level: 20 us to settle, then the times of 1st and 16th rising edge of each ring (15 periods).
+* Each level: the rings run from their kick to tmeas (5 us, two periods of the slowest ring), then each ring's
+* mean period is taken over the whole periods in the window [tmeas, tmeas + twin] (30 us, about 12 to 30
+* periods): first and last rising edge, the count of periods from the first period. The maximum step is
+* 5 ns: the integration's own period error (0.15 ns rms a period at 10 ns, 0.05 ns at 5 ns) accumulates
+* over the window, and at 10 ns it moved x by up to 0.025 % of full scale between windows of 15 periods.
+* tmeas and twin are parameters, so that a second run can take its window elsewhere (--at tmeas=...).
 * Transfer x = (fP - fN)/(fP + fN) (the product's code is S0 x); end-point line through x(-600 nA) and
 * x(+600 nA); inl_pct = max |x - line| / (x(+600) - x(-600)) x 100 (share of the 1.2 uA span).
 * Before it measures, each level checks the TIA output common mode (|(OUTP+OUTN)/2 - VCM| < 0.1 V at the
@@ -26,7 +31,11 @@
 .include cells/rovcco.spice
 
 .param iin=0
+.param tmeas=5u
+.param twin=30u
 .csparam vthc={vdd/2}
+.csparam tmeasc={tmeas}
+.csparam tstopc={tmeas + twin}
 VSUP vsup 0 {vdd}
 RSUP vsup vdda 1
 * sensor: current source and Randles cell between INP and INN
@@ -57,6 +66,8 @@ CLN ringn 0 10f
 set num_threads=1
 save v(ringp) v(ringn) v(xdut.outp) v(xdut.outn) v(xdut.vcm)
 let vth = vthc
+let tm = tmeasc
+let ts = tstopc
 let lv = vector(9)
 let x = vector(9)
 let fpv = vector(9)
@@ -68,24 +79,39 @@ while j < 9
   let iinv = lv[j]
   alterparam iin = $&iinv
   reset
-  tran 10n 80u 0
+  tran 5n $&ts 0 5n
   * a measure that fails leaves these guard values, which fail the checks below
   let p0 = 0
+  let p0b = 0
   let p1 = 0
   let n0 = 0
+  let n0b = 0
   let n1 = 0
   let vop = 9
   let von = 9
   let vcmr = 0
-  meas tran p0 when v(ringp)=$&vth rise=1 from=20u
-  meas tran p1 when v(ringp)=$&vth rise=16 from=20u
-  meas tran n0 when v(ringn)=$&vth rise=1 from=20u
-  meas tran n1 when v(ringn)=$&vth rise=16 from=20u
-  meas tran vop avg v(xdut.outp) from=20u to=80u
-  meas tran von avg v(xdut.outn) from=20u to=80u
-  meas tran vcmr avg v(xdut.vcm) from=20u to=80u
-  let fp = 15 / (p1 - p0)
-  let fn = 15 / (n1 - n0)
+  meas tran p0 when v(ringp)=$&vth rise=1 from=$&tm
+  meas tran p0b when v(ringp)=$&vth rise=2 from=$&tm
+  meas tran p1 when v(ringp)=$&vth rise=last from=$&tm
+  meas tran n0 when v(ringn)=$&vth rise=1 from=$&tm
+  meas tran n0b when v(ringn)=$&vth rise=2 from=$&tm
+  meas tran n1 when v(ringn)=$&vth rise=last from=$&tm
+  meas tran vop avg v(xdut.outp) from=$&tm to=$&ts
+  meas tran von avg v(xdut.outn) from=$&tm to=$&ts
+  meas tran vcmr avg v(xdut.vcm) from=$&tm to=$&ts
+  * whole periods in the window, counted by the first period (the ring's period moves far less than 1/np)
+  let np = 0
+  let nn = 0
+  let fp = 0
+  let fn = 1
+  if (p0b > p0) & (n0b > n0)
+    let np = floor((p1 - p0) / (p0b - p0) + 0.5)
+    let nn = floor((n1 - n0) / (n0b - n0) + 0.5)
+  end
+  if (np >= 4) & (nn >= 4)
+    let fp = np / (p1 - p0)
+    let fn = nn / (n1 - n0)
+  end
   let fpv[j] = fp
   let fnv[j] = fn
   let x[j] = (fp - fn) / (fp + fn)
@@ -93,8 +119,8 @@ while j < 9
   let fsum = fp + fn
   let iinna = iinv * 1e9
   let xj = x[j]
-  echo level: iin $&iinna nA, fP $&fp Hz, fN $&fn Hz, x $&xj, output CM error $&cmerr V
-  if (p1 > p0) & (n1 > n0) & (abs(cmerr) < 0.1) & (fsum > 0.72e6) & (fsum < 2.16e6)
+  echo level: iin $&iinna nA, fP $&fp Hz over $&np periods, fN $&fn Hz over $&nn periods, x $&xj, output CM error $&cmerr V
+  if (np >= 4) & (nn >= 4) & (abs(cmerr) < 0.1) & (fsum > 0.72e6) & (fsum < 2.16e6)
     let nok = nok + 1
   end
   let j = j + 1
