@@ -157,6 +157,31 @@ def test_a_bracket_on_an_lsb_step_is_judged_against_that_step():
     assert 32 not in tp.local_lsb_codes(30)
 
 
+class RefusingAt(Part):
+    """A part that refuses every 5th sample while its trim is at `code`, so that code's average carries a
+    larger error bound."""
+
+    def __init__(self, offset, code, weights_na=None):
+        super().__init__(offset, weights_na=weights_na)
+        self.refusing = code
+
+    def _sample(self):
+        word, total, valid = super()._sample()
+        return word, total, 0 if self.trim == self.refusing and self.count % 5 == 0 else valid
+
+
+@pytest.mark.parametrize("refusing", [30, 31, 32, 33])
+def test_the_largest_averaging_error_of_the_codes_judged_is_used(refusing):
+    # +2 nA with the missing code at 32: residual at 31, LSB steps 30 -> 31 and 32 -> 33; whichever of the
+    # four codes averages fewer samples in more runs sets E, below it or above it
+    clean = tp.trim_part(missing_32(2.0))
+    trim = tp.trim_part(RefusingAt(2.0, refusing, weights_na=tp.missing_code_weights(32)))
+    assert trim.code == clean.code == 31 and trim.reject == ""
+    assert clean.error == pytest.approx(2 * 1416 / 1440 / 64 + 1 / 32, rel=0.01)
+    assert trim.error > 2 * clean.error
+    assert trim.limit == pytest.approx(trim.step / 2 + 2 * trim.error)
+
+
 def test_local_lsb_steps_around_a_bracket():
     assert tp.local_lsb_codes(31) == [30, 32]       # a carry: the LSB steps on both sides
     assert tp.local_lsb_codes(30) == [30]           # an LSB step: itself

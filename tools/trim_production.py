@@ -22,7 +22,7 @@ Each average carries its error bound E (counts). Over a run of consecutive kept 
 differences add up to each ring's phase advance within one cycle, so dP - dN is off by less than two
 cycles a run, S0 / SUM counts each; CODE's rounding adds at most half an LSB (1/32 count) a sample. So
 E = 2 (S0 / SUM_min) runs / n_kept + 1/32, about 0.06 count for 64 samples in one run. The channel's own
-noise is not in E (30 pA rms in band, under 0.03 count over 64 ms).
+noise is not in E: at the noise row's limit (30 pA rms in band) it is under 0.03 count over 64 ms.
 
 The part then passes or fails:
 - range: the search is pinned at code 0 with the average still above zero, or at code 63 with it still
@@ -179,8 +179,6 @@ def trim_part(dev, n=N_AVG):
                 seen[c] = at_code(c)
         steps.append(seen[e + 1] - seen[e])
     dev.set_trim(code)
-    if not steps:
-        raise DeadChannel(f"no LSB step beside code {code}")
     step = float(np.mean(steps))
     judged = {code} | {c for e in local_lsb_codes(bracket, top) for c in (e, e + 1)}
     error = max(errors[c] for c in judged)
