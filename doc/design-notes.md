@@ -85,6 +85,20 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   read -1.94 counts against +68.9 settled, and with two samples dropped the average read 67.75 counts
   instead of 68.87 (about 1.1 nA). Fix: three samples are dropped after each write.
 
+- **The production trim never rejected a part** (design review R26): a search pinned at code 0 or 63 with
+  the offset still beyond zero, or a residual over half a step (a missing code at a carry), exited 0. Fix:
+  a pass or fail decision with its own exit status. Status 4 rejects a search that stops at code 0 with the
+  average still above zero or at 63 with it below; status 5 rejects a residual over half the local LSB step
+  plus twice the averaging error E. The local step is the mean of the even-to-odd steps among the three
+  around the final pair of codes, measured on the part (up to two more codes, about 134 ms); at a carry the
+  pair is judged against the LSB steps beside it. E (counts) = 2 (S0 / SUM_min) runs / n_kept + 1/32: over a
+  run of kept samples each ring's first differences add up to its phase advance within one cycle, and 1/32
+  is CODE's rounding (about 0.062 count for 64 samples in one run). A good DAC whose carry step is about
+  1.3 LSB is rejected too when it leaves more than half an LSB, as the rule says.
+- **Hand runs of a deck without signoff's start-up file land elsewhere.** Without SPICE_USERINIT_DIR
+  (ngbehavior=hsa) VCM read 565.5 against 571.1 mV, the rings ran 0.5 % slower and the common-mode error was
+  +14 against -4 mV. Scratch runs set it, as signoff does.
+
 ## CCO (ring mirror, rings) and the channel benches
 
 - **Ring mirror matched at 1.0 to 1.4 % sigma.** Cause: a small lvt unit with no degeneration (small area,
@@ -149,6 +163,15 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   each parallel run has its own --out.
 - **A scratch sweep missed its lowest current point.** Cause: the window held fewer ring edges than the
   measure asked for. Fix: a longer transient, fewer edges measured.
+
+- **The INL figure was set by the simulator, not the circuit** (R29). At a 10 ns maximum step ngspice's
+  own period error is about 0.15 ns rms a period and builds up over the window, so windows of 15 periods
+  moved x by up to 0.025 % of full scale at 0 nA (the 0.158 % of the review was not reproduced; the old
+  deck read 0.059 % on the design of that day). Fix: a 5 ns step (0.05 ns rms a period), every whole period
+  of a 30 us window, and the settling cut from 20 to 5 us. Two runs at tt with windows 31.7 us apart
+  (`signoff sim signoff/rovcco.toml inl --corner tt`, and the same with `--at tmeas=36.7u`) read 0.05158 and
+  0.05008 % and agree within 0.0015 % of full scale at every point. The bench takes 109 CPU-seconds at tt
+  against 196.
 
 ## Integration of the whole channel
 
@@ -262,6 +285,12 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   d8dfb44 reads 0.63 and 0.19 ns of hold slack at slow and fast.
 - **Time.** The router's pin access runs twice, in global and in detailed routing, about 2.6 CPU-minutes
   each; utilisation and density changed nothing. On one core the flow took 12 minutes in the CI run.
+- **A lost ring clock passed the flow** (R27). With RINGP's create_clock misspelt (RNGP) OpenSTA reported
+  29 unclocked register pins and 42 unconstrained endpoints and still printed 492.7 ns of setup slack, which
+  the figures accepted. Fix: flow/sta.tcl prints check_setup -verbose between two markers, and
+  flow/figures.py refuses a log without that report, with any line of it unread or with any warning in it.
+  The real flow's report is empty at both corners (tests/cases/flow holds that log and the one with the
+  clock lost).
 
 ## Model and its bench
 
@@ -627,7 +656,7 @@ cell at 10 uA each and with signoff's ngspice start-up file:
 With mismatch (seeds 1 to 20 at each corner) I_u spread from 16.5 to 20.3 nA and the steps from 0.81 to
 1.11 I_u. Plain ngspice, whose draws differ, gave steps of 0.76 to 1.19 I_u. The smallest nominal step is
 the mid-scale one (31 to 32), because the MSB is ~3 % of a unit light against bits 0 to 4, from the drain
-voltages of the bits. In the whole chain (tools/trim_bench.py, 10 mismatch samples at each corner) the steps
+voltages of the bits. In the whole chain (benches/trim_bench.py, 10 mismatch samples at each corner) the steps
 read 2.25 to 2.74 nA and the cover 44 to 83 nA.
 
 ### Ring mirror
