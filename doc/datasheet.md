@@ -94,7 +94,8 @@ rest is mostly the ratio code's combinational divider, which has the whole 1 ms 
 
 ![static transfer and INL](inl_transfer.png)
 
-The static transfer is taken from ring periods at nine inputs (bench inl); the channel's own counts over
+The static transfer is taken from ring periods at nine inputs (bench inl), each ring's period averaged over
+every whole period of a 30 us window; the channel's own counts over
 1 ms agree with it within 0.25 % in gain. The V-I stage compresses by about 1.2 % at full scale and the
 ring's frequency follows its current as about I^0.91; the ratio code turns both into a small odd-order
 compression, which sets the INL and the third harmonic below.
@@ -142,9 +143,19 @@ input-referred noise and the ring flicker added as seeded sequences. The third h
 
 Production trim (tools/trim_production.py) forces zero input, averages 64 codes a trial after dropping three
 samples, and searches the trim code by successive approximation, so the part's own gain does not move the
-result. A dead channel (VALID low, or SUM outside its window) rejects the part. The trim bench runs the same
-search on the transistors at 27 C and 1.8 V and then measures offset, cover and step at each corner through
-that corner's own gain; the production procedure is also run against the model and the logic in Icarus.
+result. It then decides pass or fail, with its own exit status:
+
+| exit status | meaning |
+|---|---|
+| 0 | trimmed, passed |
+| 2 | bad command line |
+| 3 | dead channel: VALID low, or SUM outside its window |
+| 4 | range: the search stops at code 0 with the average still above zero, or at 63 with it still below |
+| 5 | residual: more than half the part's local LSB step plus twice the averaging error |
+
+A rejected part still prints its code and residual. The trim bench runs the same search on the transistors
+at 27 C and 1.8 V and then measures offset, cover and step at each corner through that corner's own gain;
+the production procedure is also run against the model and the logic in Icarus.
 
 ## Logic implementation
 
