@@ -273,6 +273,15 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   samples, mean 1.015) with the nominal channel. Nominal against nominal at tt, the static inl transfer
   gives 7.055e-4 a nA, the channel's ring frequencies 7.058e-4 and its codes 7.059e-4.
 
+- **The lock bench could not be made cheaper without a wrong answer.** Its cost is simulated time at a
+  fixed 5 ns maximum step: 1.77 M points a corner at tt (6.4 CPU-minutes), most of them in the +-0.5 nA
+  levels, whose window must span one beat period (2.1 ms). Scratch runs of the +0.5 nA level alone (tt,
+  1499 periods, ratio of measured to expected difference) against 0.999 at 2.5 ns: 1.014 at 5 ns
+  (96 CPU-s), 0.972 at 10 ns (63 s), 0.947 at 10 ns with reltol 1e-4 (100 s), 0.965 at 10 ns with trtol=1
+  (119 s), 0.14 with method=gear at 10 ns and 0.10 at 20 ns (gear's damping pulls the rings together into
+  a false lock). KLU and Sparse 1.3 took the same time. The room was bought in the inl bench instead (196
+  to 109 CPU-seconds a corner, section CCO).
+
 ## Logic flow
 
 - **Yosys's own reader stopped at the loop in gray2bin.** Fix: the flow reads the SystemVerilog through
