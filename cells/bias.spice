@@ -48,14 +48,15 @@ XMP2 X VBP SP2 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 * level shift for the max follower: its device at its density (0.9 uA)
 XMNV X X XV XV sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * swing and the V-I device's Vds,sat: the only poly drop of the line, so it follows Rf
-XRV XV Y VSS sky130_fd_pr__res_high_po w=1 l=447
-* replica ring-mirror unit: ring_mirror's unit is nfet_01v8_lvt w=80 l=8 with 17.9 kOhm at 3.85 uA
-* (15.4 uA / 4); here w=18.7 l=8 (same density at 0.9 uA) and 4.28x the source resistor (w=1 l=233)
-XMR Y Y SR VSS sky130_fd_pr__nfet_01v8_lvt w=18.7 l=8 nf=4 ad=5.423 as=5.423 pd=39.72 ps=39.72
-XRR SR VSS VSS sky130_fd_pr__res_high_po w=1 l=233
-* lvt PMOS diode at the V-I device's density at ~14.6 uA (w=400 l=1 there): w=2.74 l=1 at 0.1 uA,
+XRV XV Y VSS sky130_fd_pr__res_high_po w=1 l=490
+* replica ring-mirror unit at the largest input, 15.4 uA from the V-I stage and 1.2 uA from the DAC at
+* an end code (4.15 uA a unit of ring_mirror, nfet_01v8_lvt w=80 l=8 with 17.9 kOhm): here w=17.3 l=8, the
+* same density at 0.9 uA, and 4.6x the source resistor (w=1 l=250)
+XMR Y Y SR VSS sky130_fd_pr__nfet_01v8_lvt w=17.3 l=8 nf=4 ad=5.017 as=5.017 pd=36.92 ps=36.92
+XRR SR VSS VSS sky130_fd_pr__res_high_po w=1 l=250
+* lvt PMOS diode at the V-I device's density at 16.6 uA (w=400 l=1 there): w=2.41 l=1 at 0.1 uA,
 * body on its source (own n-well) as the V-I devices
-XMPV GA GA X X sky130_fd_pr__pfet_01v8_lvt w=2.74 l=1 nf=1 ad=0.7946 as=0.7946 pd=6.06 ps=6.06
+XMPV GA GA X X sky130_fd_pr__pfet_01v8_lvt w=2.41 l=1 nf=1 ad=0.6989 as=0.6989 pd=5.4 ps=5.4
 XMVS GA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=16 nf=1 ad=0.464 as=0.464 pd=4.18 ps=4.18
 
 * FLOOR 2: REPLICA OF THE OTA OUTPUT NMOS LINE
@@ -64,7 +65,7 @@ XMP4 GB VBP SP4 VDDA sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32
 * level shift at 4 x the follower's density: n Ut ln 4 stands for the output device's Vds,sat
 XMNO GB GB ZO ZO sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * swing: 1 uA x 200 kOhm
-XRO ZO VSS VSS sky130_fd_pr__res_high_po w=1 l=600
+XRO ZO VSS VSS sky130_fd_pr__res_high_po w=1 l=564
 
 * FLOOR MAXIMUM: two lvt followers on one 1 uA tail, the higher gate wins
 XMFA VDDA GA F F sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
