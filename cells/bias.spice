@@ -57,6 +57,7 @@ XRR SR VSS VSS sky130_fd_pr__res_high_po w=1 l=250
 * lvt PMOS diode at the V-I device's density at 16.6 uA (w=400 l=1 there): w=2.41 l=1 at 0.1 uA,
 * body on its source (own n-well) as the V-I devices
 XMPV GA GA X X sky130_fd_pr__pfet_01v8_lvt w=2.41 l=1 nf=1 ad=0.6989 as=0.6989 pd=5.4 ps=5.4
+* 0.1 uA sink: a tenth of the sink reference XMNB
 XMVS GA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=16 nf=1 ad=0.464 as=0.464 pd=4.18 ps=4.18
 
 * FLOOR 2: REPLICA OF THE OTA OUTPUT NMOS LINE
