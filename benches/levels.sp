@@ -88,7 +88,7 @@ FQVIN QVIN 0 VMN 1
 XQCP QCP QCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 IQCP QCP 0 1u
 * OTA first-stage load, 3 uA
-XQLD QLD QLD 0 0 sky130_fd_pr__nfet_01v8 w=12 l=8 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XQLD QLD QLD 0 0 sky130_fd_pr__nfet_01v8 w=9 l=6 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48
 IQLD VDDA QLD 3u
 * OTA output-stage NMOS, 3 uA
 XQOUT QOUT QOUT 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
