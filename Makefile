@@ -4,7 +4,7 @@ RTL := rtl/rovcco_gray_counter.sv rtl/rovcco_dig.sv
 BUILD := build
 , := ,
 
-.PHONY: all setup rtl channel model-params flow flow-png layout extract layout-png test pytest signoff pending mismatch30 crossings clean
+.PHONY: all setup rtl channel model-params flow flow-png layout extract layout-png test pytest signoff pending mismatch30 crossings overload clean
 
 all: rtl
 
@@ -73,6 +73,12 @@ signoff: rtl extract
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+
+# the long overload (benches/overload.sp: +-1.2 uA for 20 ms, then released) at the locked corners and the
+# crossings at 1.62 V (outside CI, about 2 CPU-minutes); its recovery times are quoted in the design notes
+OVERLOAD_CORNERS := tt,slow,fast,ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,sf_cold_1v62,sf_hot_1v62,fs_cold_1v62,fs_hot_1v62
+overload: extract
+	@$(call RECORD_RUN,$(BUILD)/overload,signoff sim crossings/overload.toml overload --corner $(OVERLOAD_CORNERS) -j 4)
 
 # RECORD_RUN(folder,command): one signoff sim run outside CI, its output in folder/console.log and its record
 # (command, start, finish, exit status) in folder/run.txt, which the generators of doc/ read

@@ -437,6 +437,32 @@ whose spans do not overlap share a track, so the channel has 19 tracks for 34 ne
   a build failure instead of a pm_cm catch. Fix: the Miller capacitors sit in a fixed 37 um room. With the
   fault (plates 3.7 um) pm_cm reads -16.2 / -17.2 / -12.7 deg at tt / slow / fast.
 
+## Long overload
+
+The start-up row's overload lasts 2 ms. A sensor held in overload longer leaves more charge on the double
+layer, so `make overload` (benches/overload.sp, outside CI) holds +1.2 uA and -1.2 uA for 20 ms each from the
+operating point and takes the recovery time after the release with the start-up bench's settled conditions
+(design review R32). Run of 2026-12-23, 18:20 UTC, core extracted, the other blocks schematic:
+
+| corner | recovery after +1.2 uA / -1.2 uA (us) |
+|---|---|
+| tt | 260 / 260 |
+| slow | 555 / 555 |
+| fast | 405 / 405 |
+| ss, 85 C, 1.62 V | 509 / 509 |
+| ff, -40 C, 1.62 V | 424 / 424 |
+| ff, 85 C, 1.62 V | 525 / 525 |
+| sf, -40 C, 1.62 V | 2264 / 2263 |
+| sf, 85 C, 1.62 V | 453 / 453 |
+| fs, -40 C, 1.62 V | 432 / 432 |
+| fs, 85 C, 1.62 V | 525 / 525 |
+
+At sf, -40 C, 1.62 V a 20 ms overload takes 2.3 ms to recover, over twice the 1000 us of the start-up row,
+as the review's reading foresaw: there the output stage can carry only about 0.9 of the 1.2 uA, the inputs
+leave the virtual short and the double layer charges for the whole overload, and that charge can only leave
+through Rf at the output's remaining drive. The start-up row keeps its 2 ms case (691 us at that crossing),
+and the 20 ms figure is stated in the datasheet as a recovery time, not a row.
+
 ## Budgets that moved from the plan, and why
 
 Figures from the schematic runs named in the README's results table (CI run) and in the sections above.
