@@ -458,9 +458,9 @@ operating point and takes the recovery time after the release with the start-up 
 | fs, 85 C, 1.62 V | 525 / 525 |
 
 At sf, -40 C, 1.62 V a 20 ms overload takes 2.3 ms to recover, over twice the 1000 us of the start-up row,
-as the review's reading foresaw: there the output stage can carry only about 0.9 of the 1.2 uA, the inputs
-leave the virtual short and the double layer charges for the whole overload, and that charge can only leave
-through Rf at the output's remaining drive. The start-up row keeps its 2 ms case (691 us at that crossing),
+as the design review's reading foresaw. Its reading gives the cause (no run here isolated it): there the
+output carries only about 0.9 of the 1.2 uA, so the rest charges the double layer for the whole overload,
+and that charge can only leave through Rf at the output's remaining drive. The start-up row keeps its 2 ms case (691 us at that crossing),
 and the 20 ms figure is stated in the datasheet as a recovery time, not a row.
 
 ## Budgets that moved from the plan, and why
