@@ -93,23 +93,30 @@ mismatch30: setup extract
 	python3 tools/mismatch_record.py $(MISMATCH_RUN) --out doc/mismatch.md
 
 # each block's shortest bench once at the specification's crossings (outside CI): slow and cold at 1.98 V,
-# fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs too), and the
-# passives against the transistors (crossings/passives.toml). The benches run nominal, the trim rows at 3
-# mismatch samples. Each run is a target of its own, so `make -j3 crossings` runs three at a time (about
-# 20 minutes on 8 cores); doc/crossings.md is written from the logs, failures included.
+# fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs too), the
+# passives against the transistors (crossings/passives.toml), and the short benches (levels, stability,
+# startup) at every corner of crossings/range.toml. The benches run nominal, the trim rows at 3 mismatch
+# samples. Each run is a target of its own, so `make -j2 crossings` runs two at a time, each on CROSS_JOBS
+# ngspice processes; doc/crossings.md is written from the logs, failures included.
 CROSS := $(BUILD)/crossings
+CROSS_JOBS := 2
 CROSS_BENCHES := levels stability startup inl noise
+CROSS_SHORT := levels stability startup
 CROSS_AT_slow_1v98 := signoff/rovcco.toml --corner slow --at vdd=1.98
 CROSS_AT_fast_1v62 := signoff/rovcco.toml --corner fast --at vdd=1.62
 CROSS_AT_ss_rc_low := crossings/passives.toml --corner ss_rc_low
 CROSS_AT_ff_rc_high := crossings/passives.toml --corner ff_rc_high
 CROSSINGS := slow_1v98 fast_1v62 ss_rc_low ff_rc_high
-CROSS_RUNS := $(CROSSINGS) $(addsuffix _trim,$(CROSSINGS)) fast_1v62_channel
+CROSS_RANGE := ss_cold_1v98 ss_hot_1v62 ss_hot_1v98 ff_cold_1v62 ff_cold_1v98 ff_hot_1v62 sf_cold_1v62 \
+  sf_cold_1v98 sf_hot_1v62 sf_hot_1v98 fs_cold_1v62 fs_cold_1v98 fs_hot_1v62 fs_hot_1v98
+CROSS_RUNS := $(CROSSINGS) $(addsuffix _trim,$(CROSSINGS)) fast_1v62_channel $(CROSS_RANGE)
 $(foreach x,$(CROSSINGS),$(eval CROSS_CMD_$(x) := signoff sim $(word 1,$(CROSS_AT_$(x))) $(CROSS_BENCHES) \
-  $(wordlist 2,9,$(CROSS_AT_$(x))) -j 2))
+  $(wordlist 2,9,$(CROSS_AT_$(x))) -j $(CROSS_JOBS)))
 $(foreach x,$(CROSSINGS),$(eval CROSS_CMD_$(x)_trim := signoff sim $(word 1,$(CROSS_AT_$(x))) trim \
-  $(wordlist 2,9,$(CROSS_AT_$(x))) --samples 3 -j 3))
+  $(wordlist 2,9,$(CROSS_AT_$(x))) --samples 3 -j $(CROSS_JOBS)))
 CROSS_CMD_fast_1v62_channel := signoff sim signoff/rovcco.toml channel --corner fast --at vdd=1.62
+$(foreach x,$(CROSS_RANGE),$(eval CROSS_CMD_$(x) := signoff sim crossings/range.toml $(CROSS_SHORT) \
+  --corner $(x) -j $(CROSS_JOBS)))
 
 $(CROSS)/%/run.txt: rtl
 	@$(call RECORD_RUN,$(CROSS)/$*,$(CROSS_CMD_$*))

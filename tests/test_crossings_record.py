@@ -23,12 +23,14 @@ def test_known_answer_of_a_met_crossing():
     run = cr.read_run(SLOW)
     assert run["corner"] == "slow" and run["at"] == {"vdd": "1.98"} and run["exit"] == 0
     rows = rows_of(SLOW)
-    assert rows["pm_dm"][2:] == ("87.61 deg", "at least 55 deg", "locked", "met on the schematic", "")
+    assert rows["pm_dm"][2:] == ("84.41 deg", "at least 55 deg", "locked", "met on the schematic", "")
     assert rows["levels"][4] == "project"              # the project's own row, limit from its configuration
     assert rows["inl"][3] == "at most 1 % FSR"
     key, title = cr.crossing_of(run)
     assert key == ("ss", -40.0, 1.98, "high", "high")
     assert title.startswith("ss devices, -40 C, 1.98 V")
+    w = cr.read_levels(run)                             # its log sits under slow_vdd_1.98
+    assert w["binding"] == "top_cmfb_tail_c0_0_mv" and w["window_mv"] == pytest.approx(685.921)
 
 
 def test_failures_stay_in_the_record():
@@ -72,14 +74,75 @@ def test_missing_or_garbled_input_fails(tmp_path, damage):
     elif damage == "no_values":
         values.unlink()
     elif damage == "garbled_value":
-        values.write_text(values.read_text().replace("87.6101", "87.6.101"))
+        values.write_text(values.read_text().replace("84.4091", "84.4.091"))
     elif damage == "no_console":
         (case / "console.log").write_text("Not a sign-off.\n")
     elif damage == "status_disagrees":
-        values.write_text(values.read_text().replace("87.6101", "47.6101"))
+        values.write_text(values.read_text().replace("84.4091", "44.4091"))
     elif damage == "another_corner":
         values.write_text(values.read_text().replace("pm_dm,slow vdd=1.98", "pm_dm,fast vdd=1.98"))
     with pytest.raises(cr.RecordError):
         cr.judge(cr.read_run(case))
+    assert cr.main([str(case), "--out", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
+
+
+RANGE = CASES / "crossing_fs_hot_1v62"  # the levels bench at a corner of crossings/range.toml (figure lines of a real log)
+RANGE_LOG = "run/spec/levels/fs_hot_1v62/run.log"
+
+
+def test_known_answer_of_a_levels_window():
+    run = cr.read_run(RANGE)
+    w = cr.read_levels(run)
+    assert w["min_margin_mv"] == pytest.approx(132.02)
+    assert w["binding"] == "top_cmfb_tail_c0_0_mv"
+    assert (w["vcm_mv"], w["ceiling_mv"], w["floor_mv"], w["window_mv"]) == (
+        pytest.approx(826.283), pytest.approx(958.303), pytest.approx(694.051), pytest.approx(264.252))
+    key, title = cr.crossing_of(run)
+    assert key == ("fs", 85.0, 1.62, "high", "high")
+    text = cr.render([run])
+    assert "## Headroom window" in text
+    assert "| 132.0 | top_cmfb_tail_c0_0_mv | 826 | 958 | 694 | 264 | 1 |" in text
+    assert cr.read_levels(cr.read_run(FAST)) is None            # no levels bench in that run
+
+
+@pytest.mark.parametrize("order", ["as_logged", "swapped"])
+def test_the_least_margin_sets_the_line_in_either_order(tmp_path, order):
+    case = tmp_path / "range"
+    shutil.copytree(RANGE, case)
+    log = case / RANGE_LOG
+    text = log.read_text()
+    a, b = ("top_cmfb_tail_c0_0_mv = 132.02", "bot_vi_n_c0_n600_mv = 132.232")
+    assert a in text and b in text
+    if order == "swapped":
+        text = text.replace(a, "top_cmfb_tail_c0_0_mv = 132.232").replace(b, "bot_vi_n_c0_n600_mv = 132.02")
+    log.write_text(text)
+    w = cr.read_levels(cr.read_run(case))
+    assert w["binding"] == ("top_cmfb_tail_c0_0_mv" if order == "as_logged" else "bot_vi_n_c0_n600_mv")
+
+
+@pytest.mark.parametrize("damage", [
+    "no_log", "garbled_number", "no_window", "min_not_least", "window_not_difference", "values_disagree",
+])
+def test_missing_or_garbled_levels_log_fails(tmp_path, damage):
+    case = tmp_path / "range"
+    shutil.copytree(RANGE, case)
+    log = case / RANGE_LOG
+    text = log.read_text()
+    if damage == "no_log":
+        log.unlink()
+    elif damage == "garbled_number":
+        log.write_text(text.replace("vcm_mv = 826.283", "vcm_mv = 826.2.83"))
+    elif damage == "no_window":
+        log.write_text(text.replace("window_mv = ", "window = "))
+    elif damage == "min_not_least":
+        log.write_text(text.replace("top_cmfb_tail_c0_0_mv = 132.02", "top_cmfb_tail_c0_0_mv = 66.01"))
+    elif damage == "window_not_difference":
+        log.write_text(text.replace("window_mv = 264.252", "window_mv = 132.126"))
+    elif damage == "values_disagree":
+        values = case / "run/spec/values.csv"
+        values.write_text(values.read_text().replace("132.02,mV", "131.02,mV"))
+    with pytest.raises(cr.RecordError):
+        cr.read_levels(cr.read_run(case))
     assert cr.main([str(case), "--out", str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()

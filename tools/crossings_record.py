@@ -157,6 +157,45 @@ def judge(run, root=ROOT):
     return out
 
 
+LEVELS_FIGURES = ("min_margin_mv", "vcm_mv", "ceiling_mv", "floor_mv", "window_mv")
+
+
+def read_levels(run):
+    """The levels bench's window at the run's corner from its log: the least margin and the margin that sets
+    it, VCM, the ceiling and floor lines and the window (mV); None when the run has no levels bench."""
+    if "levels" not in run["benches"]:
+        return None
+    where = run["corner"] + "".join(f"_{k}_{v}" for k, v in run["at"].items())
+    path = pathlib.Path(run["folder"]) / "run" / "spec" / "levels" / where / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise RecordError(f"cannot read the levels log: {e}") from None
+    figures = {}
+    for name, value in re.findall(r"^(\w+_mv) = (\S+)\s*$", text, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise RecordError(f"{path}: {name} = {value!r} is not a number") from None
+    missing = [n for n in LEVELS_FIGURES if n not in figures]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)} (garbled, or the run stopped)")
+    margins = {n: v for n, v in figures.items()
+               if re.match(r"(top|bot|ota|out|cmfb|mir)_", n) and n != "min_margin_mv"}
+    if not margins:
+        raise RecordError(f"{path}: no margin figures")
+    binding = min(margins, key=margins.get)
+    if abs(margins[binding] - figures["min_margin_mv"]) > 1e-3 * max(1.0, abs(figures["min_margin_mv"])):
+        raise RecordError(f"{path}: min_margin_mv {figures['min_margin_mv']} is not the least margin "
+                          f"({binding} = {margins[binding]})")
+    if abs(figures["ceiling_mv"] - figures["floor_mv"] - figures["window_mv"]) > 0.01:
+        raise RecordError(f"{path}: window_mv is not ceiling_mv - floor_mv")
+    got = [v for v, _, _ in run["values"].get("levels", [])]
+    if got and abs(got[0] - figures["min_margin_mv"]) > 1e-3 * max(1.0, abs(got[0])):
+        raise RecordError(f"{path}: min_margin_mv {figures['min_margin_mv']} differs from values.csv ({got[0]})")
+    return dict(figures, binding=binding)
+
+
 def crossing_of(run, root=ROOT):
     """(key, title) of the crossing a run stands at: the corner of its configuration with --at applied."""
     config = read_config(run["config"], root)
@@ -183,7 +222,9 @@ def render(runs, root=ROOT):
              "not the file.", "",
              "Before the corners count as closed, each block's shortest bench runs once at the crossings that the "
              "specification's ranges allow: slow and cold at the high supply, fast and hot at the low supply "
-             "(also the gain crossing of design review R3), and the passives against the transistors. These runs "
+             "(also the gain crossing of design review R3), the passives against the transistors, and the short "
+             "benches (levels, stability, startup) at every corner of crossings/range.toml, the skewed process "
+             "corners among them. These runs "
              "are outside CI. The table of runs names the blocks that each run simulates as schematics; every other "
              "block is simulated from its layout's extraction (signoff's figures say 'on the schematic' while any "
              "block is a schematic). Each figure is judged against the "
@@ -200,6 +241,19 @@ def render(runs, root=ROOT):
                              f"| {i} |")
                 if not status.startswith(("met", "not judged")):
                     failures.append((title, name, figure or reason, status))
+        lines.append("")
+    windows = [(crossing_of(run, root)[1], i, read_levels(run)) for i, run in enumerate(runs, 1)]
+    windows = [w for w in windows if w[2] is not None]
+    if windows:
+        lines += ["## Headroom window", "",
+                  "The levels bench's least margin, the margin that sets it, VCM and the window between the "
+                  "ceiling line (VCM plus the least top-chain margin) and the floor line (VCM less the least "
+                  "bottom-chain margin), worst case over both trim end codes and the three inputs (mV).", "",
+                  "| Crossing | Least margin | Set by | VCM | Ceiling | Floor | Window | Run |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for title, i, w in windows:
+            lines.append(f"| {title} | {w['min_margin_mv']:.1f} | {w['binding']} | {w['vcm_mv']:.0f} | "
+                         f"{w['ceiling_mv']:.0f} | {w['floor_mv']:.0f} | {w['window_mv']:.0f} | {i} |")
         lines.append("")
     lines += ["## Runs", "", "| Run | Command | Schematics | Started | Finished | Exit status |",
               "|---|---|---|---|---|---|"]
