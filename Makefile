@@ -4,7 +4,7 @@ RTL := rtl/rovcco_gray_counter.sv rtl/rovcco_dig.sv
 BUILD := build
 , := ,
 
-.PHONY: all setup rtl channel model-params flow flow-png layout extract layout-png test pytest signoff pending mismatch30 crossings clean
+.PHONY: all setup rtl channel model-params flow flow-png layout extract layout-png test pytest signoff pending mismatch30 mismatch-levels crossings clean
 
 all: rtl
 
@@ -91,6 +91,16 @@ MISMATCH_RUN := $(BUILD)/mismatch30
 mismatch30: setup extract
 	@$(call RECORD_RUN,$(MISMATCH_RUN),signoff sim signoff/rovcco.toml trim --samples 30 --seed $(MISMATCH_SEED) --corner tt$(,)slow$(,)fast -j 3)
 	python3 tools/mismatch_record.py $(MISMATCH_RUN) --out doc/mismatch.md
+
+# the levels bench at 10 mismatch samples a corner with a seed of its own (outside CI, about 5 minutes on
+# 2 cores): at slow and at the two crossings of crossings/range.toml with the narrowest headroom window;
+# doc/mismatch.md gets its levels section (least margin, VCM's spread) from the run's logs
+LEVELS_SEED := 4
+LEVELS_CORNERS := slow$(,)fs_hot_1v62$(,)sf_cold_1v62
+LEVELS_RUN := $(BUILD)/mismatch_levels
+mismatch-levels: setup extract
+	@$(call RECORD_RUN,$(LEVELS_RUN),signoff sim crossings/range.toml levels --samples 10 --seed $(LEVELS_SEED) --corner $(LEVELS_CORNERS) -j 2)
+	python3 tools/mismatch_record.py $(LEVELS_RUN) --levels --out doc/mismatch.md
 
 # each block's shortest bench once at the specification's crossings (outside CI): slow and cold at 1.98 V,
 # fast and hot at 1.62 V (also the gain crossing of design review R3, where the channel runs too), the

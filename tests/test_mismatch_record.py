@@ -104,3 +104,81 @@ def test_missing_or_garbled_input_fails(tmp_path, damage):
         mr.collect(case)
     assert mr.main([str(case), "--out", str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()
+
+
+LEVELS = CASES / "mismatch_levels"      # figure lines of a real levels run, 3 samples at two crossings
+LOG = "run/spec/levels/fs_hot_1v62_sample_10002/run.log"
+
+
+def test_levels_summary_known_answer():
+    run, samples, result = mr.collect_levels(LEVELS)
+    assert samples == 3 and list(result) == ["fs_hot_1v62", "sf_cold_1v62"]
+    hot = mr.levels_summary(result["fs_hot_1v62"], 100.0)
+    assert hot["least"] == (pytest.approx(122.067), 10003, "bot_vi_n_c0_n600_mv")
+    assert hot["vcm"] == (pytest.approx(828.24), pytest.approx(7.5456, abs=1e-4), pytest.approx(819.583),
+                          pytest.approx(833.422))
+    assert hot["window"] == pytest.approx(260.709) and hot["failing"] == []
+    assert mr.levels_summary(result["fs_hot_1v62"], 125.0)["failing"] == [10003]
+    text = mr.render_levels(run, samples, result, mr.levels_limit())
+    assert text.startswith(mr.LEVELS_HEADING)
+    assert ("| fs_hot_1v62 | 3 | 3 | 122.1 (sample 10003) | bot_vi_n_c0_n600_mv | 828.2 | 7.55 | 819.6 to 833.4 "
+            "| 260.7 | 275.3 | none |") in text
+    assert mr.levels_limit() == 100.0
+
+
+def level_sample(n, margin, vcm):
+    return {"sample": n, "min_margin_mv": margin, "vcm_mv": vcm, "window_mv": 300.0, "binding": "top_cmfb_tail"}
+
+
+def test_least_levels_sample_in_either_order():
+    a, b = level_sample(1, 130.0, 600.0), level_sample(2, 120.0, 610.0)
+    for order in ([a, b], [b, a]):
+        summ = mr.levels_summary(order, 100.0)
+        assert summ["least"][:2] == (120.0, 2)
+        assert summ["vcm"][0] == pytest.approx(605.0) and summ["vcm"][1] == pytest.approx(7.0711, abs=1e-4)
+
+
+def test_a_levels_sample_without_figures_is_recorded(tmp_path):
+    case = tmp_path / "levels"
+    shutil.copytree(LEVELS, case)
+    (case / LOG).write_text("ERROR: code 0, Iin level p600: output common mode or ICP+ICN out of window\n")
+    run, samples, result = mr.collect_levels(case)
+    hot = mr.levels_summary(result["fs_hot_1v62"], 100.0)
+    assert hot["measured"] == 2 and hot["failing"] == [10002]
+    text = mr.render_levels(run, samples, result, 100.0)
+    assert "- fs_hot_1v62, sample 10002: code 0, Iin level p600" in text
+
+
+def test_the_two_parts_of_the_document_are_kept(tmp_path):
+    out = tmp_path / "mismatch.md"
+    assert mr.main([str(CASES / "mismatch_good"), "--out", str(out)]) == 0
+    trim = out.read_text()
+    assert mr.main([str(LEVELS), "--levels", "--out", str(out)]) == 0
+    both = out.read_text()
+    assert both.startswith(trim.rstrip("\n")) and mr.LEVELS_HEADING in both
+    assert mr.main([str(CASES / "mismatch_good"), "--out", str(out)]) == 0
+    assert out.read_text() == both                        # the trim part again, the levels section kept
+
+
+@pytest.mark.parametrize("damage", ["no_run_record", "missing_sample", "garbled_figure", "no_window",
+                                    "min_not_least", "no_console"])
+def test_missing_or_garbled_levels_input_fails(tmp_path, damage):
+    case = tmp_path / "levels"
+    shutil.copytree(LEVELS, case)
+    log = case / LOG
+    if damage == "no_run_record":
+        (case / "run.txt").unlink()
+    elif damage == "missing_sample":
+        shutil.rmtree(log.parent)
+    elif damage == "garbled_figure":
+        log.write_text(log.read_text().replace("vcm_mv = 831.715", "vcm_mv = 83x.715"))
+    elif damage == "no_window":
+        log.write_text(log.read_text().replace("window_mv = ", "window = "))
+    elif damage == "min_not_least":
+        log.write_text(log.read_text().replace("min_margin_mv = 138.097", "min_margin_mv = 69.05"))
+    elif damage == "no_console":
+        (case / "console.log").write_text("")
+    with pytest.raises(mr.RecordError):
+        mr.collect_levels(case)
+    assert mr.main([str(case), "--levels", "--out", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
