@@ -87,3 +87,30 @@ def test_markers_must_stand_once():
         rt.replace_block(text + text, "t", body)
     with pytest.raises(rt.RecordError):
         rt.replace_block("no markers", "t", body)
+
+
+def fake_run(tmp_path, verdict='"PASS"', ring_lines=1):
+    run = tmp_path / "signoff"
+    for config in rt.CONFIGS:
+        (run / config / "spec").mkdir(parents=True)
+        shutil.copy(CASE / f"{config}.csv", run / config / "spec" / "values.csv")
+        (run / config / "report.json").write_text('{"verdict": ' + verdict + "}")
+    for corner, ring, total in (("tt", 6.7, 16.2), ("slow", 5.1, 14.3), ("fast", 8.9, 18.6)):
+        log = run / "rovcco" / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"ring_noise_pa = {ring}\n" * ring_lines + f"in_total_pa = {total}\n")
+    return run
+
+
+def test_capture_writes_a_record_that_renders(tmp_path):
+    record = tmp_path / "record"
+    rt.capture(fake_run(tmp_path), "9e00bb19de193dfbbfdeedaa93e821bd84fc8699", 1380, 6360, record)
+    assert rt.readme_table(record) == rt.readme_table(CASE)
+    assert rt.datasheet_table(record) == rt.datasheet_table(CASE)
+    assert "rovcco SIGNOFF PASS" in (record / "run.txt").read_text()
+
+
+@pytest.mark.parametrize("verdict, ring_lines", [("PASS", 1), ('"PASS"', 2), ('"PASS"', 0)])
+def test_capture_refuses_a_garbled_run(tmp_path, verdict, ring_lines):
+    with pytest.raises(rt.RecordError):
+        rt.capture(fake_run(tmp_path, verdict, ring_lines), "9e00bb1", 1, 1, tmp_path / "record")

@@ -11,6 +11,7 @@ the generated-table markers of README.md and doc/datasheet.md from that record (
 import argparse
 import csv
 import io
+import json
 import math
 import pathlib
 import re
@@ -102,17 +103,19 @@ def capture(run_dir, commit, wall_s, cpu_s, out):
     run_dir = pathlib.Path(run_dir)
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    verdicts = []
     for config in CONFIGS:
-        folder = run_dir / config
-        source = folder / "spec" / "values.csv"
+        source = run_dir / config / "spec" / "values.csv"
         read_values(source)
         (out / f"{config}.csv").write_text(source.read_text())
-        report = folder / "report.json"
-        mm = re.search(r'"verdict"\s*:\s*"([A-Z ]+)"', report.read_text()) if report.exists() else None
-        if not mm:
-            raise RecordError(f"no verdict in {report}")
-        verdicts.append(f"{config} {mm.group(1)}")
+    verdicts = []
+    for report in sorted(run_dir.glob("*/report.json")):
+        try:
+            verdict = json.loads(report.read_text())["verdict"]
+        except (OSError, ValueError, KeyError):
+            raise RecordError(f"no verdict in {report}") from None
+        verdicts.append(f"{report.parent.name} SIGNOFF {verdict}")
+    if not verdicts:
+        raise RecordError(f"no report.json under {run_dir}")
     lines = ["bench,corner,figure,value"]
     for bench, name in FIGURES:
         for corner in CORNERS:
