@@ -4,7 +4,9 @@ Design review table
 Every finding of the reviews of the plan, with its severity, the fix (or the reason for none), the test or
 run that covers it, and its status. The first round (R1 to R12) was held on the plan before any circuit
 existed; S1 is the case of the second review of the plan; R13 to R20 come from the review of the first cut
-against the drawn core, the model and the flow; RN is the ring-noise item that the first cut left open. "Schematic" means the hand-written netlists in ngspice with
+against the drawn core, the model and the flow; RN is the ring-noise item that the first cut left open; R21 to
+R34 come from the review of the built channel and R40 to R45 from its runs at the corners beyond the recorded
+crossings. "Schematic" means the hand-written netlists in ngspice with
 junction areas and estimated wire loads; "extracted" means the core's layout extracted with its
 capacitance, the rest schematic.
 
@@ -177,3 +179,135 @@ meaning is at risk), low (cost or clarity).
      - Bench ``model``: ring_noise_pa 6.7 / 5.1 / 8.9 pA and, with the front end, in_total_pa 16.2 / 14.3 /
        18.6 pA at tt / slow / fast against the 30 pA of the noise row; sndr_db 63.0 / 59.8 / 58.5 dB
        with both noises in. Fixed.
+   * - R21
+     - pm_cm stood 1.5 deg above its row at fast; the VCMFB pole (diode against 1.3 pF of load gates) and the
+       sense network cost 32 deg, and the VCMFB-VLG join carried no wire estimate.
+     - high
+     - Loads w=9 l=6 and diode w=3 l=6 (gate area 96 to 54 um2, ratio 1:3 kept), sense bypass 15 x 15 um, a
+       labelled 50 fF estimate on the join; attempts in the design notes.
+     - Row ``pm_cm`` and core.toml's ``core_pm_cm``: 69.6 / 73.5 / 65.1 deg at tt / slow / fast (stability runs
+       on the extraction); every crossing at least 63.2 deg (doc/crossings.md); a closed-loop CM step in the
+       stability bench, 5.1 % overshoot and 2.68 us at ff, 1.62 V, 85 C. Fixed.
+   * - R22
+     - The levels row stood 5.9 mV above its limit at slow and 3.8 mV at ss, low R; most of VCM was current
+       times poly.
+     - high
+     - VCM centred between replicas of the window's ends (R40); the swing is the only poly drop in each floor
+       line; CMFB degeneration 75 to 35 kOhm opens the top chain.
+     - Row ``levels``: 269.9 / 149.1 / 228.3 mV at tt / slow / fast; 131.8 mV at the narrowest crossing; 10
+       mismatch samples at slow and the two narrowest crossings, least 125.2 mV, VCM sigma 3.2 mV
+       (doc/mismatch.md). Fixed.
+   * - R23
+     - The CMFB sense resistors extract as res_high_po_0p35, 14 % above the generic model the schematic used.
+     - medium
+     - The schematic uses res_high_po_0p35 with the drawn length (l=3146, 3.5 MOhm); the layout script's
+       comment corrected.
+     - core_loop on the schematic and the extraction: 73.2 / 76.7 / 69.4 against 69.6 / 73.5 / 65.1 deg; the
+       model change alone moved pm_cm by about 0.1 deg (design notes). Fixed.
+   * - R24
+     - Magic counts each MIM's top plate over its bottom plate as wiring, about 4 % on each Miller and sense
+       capacitor.
+     - low
+     - Sign-off keeps Magic's netlist; a side run with the four overlaps removed.
+     - core_loop at fast on a copy of the extraction: 65.1 deg with them, 64.0 without (design notes).
+       Recorded.
+   * - R25
+     - No substrate ties near the high-impedance wells of the drawn core.
+     - medium
+     - VSS p+ guard rings around the input pair and the V-I quad, a tap strip along the top wells, a VDDA
+       n-well guard on the ring side.
+     - ``signoff run signoff/core.toml``: DRC in both decks, LVS, extraction, core_loop. Fixed.
+   * - R26
+     - The production trim never rejected a part (pinned code, or a residual over half a step).
+     - high
+     - A pass or fail decision: exit 4 for a search pinned at code 0 or 63 with the average beyond zero, exit 5
+       for a residual over half the local LSB step plus twice the averaging error.
+     - Known-answer tests of both rejections, of a good part and of the averaging error in both orders
+       (tests/test_trim_production.py); the test that accepted a pinned part is now a rejection case. Fixed.
+   * - R27
+     - A lost or misspelt ring clock left the counters unclocked and the flow still read a large positive
+       slack.
+     - high
+     - The STA script prints check_setup -verbose between markers; the flow's figures refuse a log without it
+       or with any warning in it.
+     - tests/test_flow_figures.py with a real log of RINGP's clock lost (29 unclocked pins, 42 unconstrained
+       endpoints), which must fail; the real flow reads an empty report. Fixed.
+   * - R28
+     - The published figures quoted a run before the last circuit change.
+     - medium
+     - The README's and the datasheet's tables are written by tools/results_tables.py from one CI run's
+       committed record (doc/record); model/params_tt.txt regenerated.
+     - tests/test_results_tables.py: known answers, garbled and missing records, and the README and datasheet
+       tables equal to what the generator writes from doc/record. Fixed.
+   * - R29
+     - The INL measurement resolved about 0.1 % of full scale.
+     - medium
+     - Ring periods over every whole period of a 30 us window at a 5 ns step.
+     - Two inl runs at tt with windows 31.7 us apart: 0.05158 and 0.05008 %, within 0.0015 % of full scale at
+       every point (design notes). Fixed.
+   * - R30
+     - Decks held the mirror outputs at 1.0 V, not at the rings' virtual ground.
+     - medium
+     - The levels and noise decks take the rings' VG from a ring-pair transient in the deck; the mirror
+       outputs' margins count in levels.
+     - Rows ``levels`` and ``noise`` at the three corners (noise 14.64 pA at tt both ways). Fixed.
+   * - R31
+     - The levels deck had no trim DAC.
+     - medium
+     - The DAC in the deck at codes 0 and 63.
+     - Row ``levels``. Fixed.
+   * - R32
+     - The start-up overload lasts 2 ms; a longer one leaves more charge on Cdl.
+     - medium
+     - A 20 ms overload of +-1.2 uA recorded as a recovery time outside CI (``make overload``); the start-up
+       row keeps its cases.
+     - Recovery 260 to 555 us at the locked corners and most crossings, 2264 us at sf, -40 C, 1.62 V (design
+       notes, section Long overload). Recorded, over 1000 us at that crossing.
+   * - R33
+     - tia_network.spice put 1/(2 pi Rf Cf) at 9.6 kHz; it is 9.6 MHz.
+     - low
+     - Comment corrected.
+     - Reading. Fixed.
+   * - R34
+     - The core used 28 % of its 61,461 um2 for devices; nulling resistors 300 um from the Miller network.
+     - low
+     - Nulling resistors between the Miller capacitors; nets with separate spans share tracks (19 for 34 nets).
+     - The redrawn core: 44,182 um2, DRC, LVS, extraction, core_loop. Fixed.
+   * - R40
+     - VCM followed only the bottom chain and left the window on one side at skewed corners (levels 44, 64, 75
+       mV).
+     - high
+     - VCM centred between a ceiling replica of the CMFB tail line and the larger of the V-I drain and output
+       NMOS floor replicas, both buffered, as the midpoint of two matched resistors.
+     - Levels at every corner of crossings/range.toml and the four older crossings: at least 131.8 mV
+       (doc/crossings.md). Fixed.
+   * - R41
+     - Start-up read 1081 us at sf, -40 C, 1.62 V; pm_cm 55.7 deg at sf, 85 C, 1.98 V.
+     - high
+     - The VCM centring lifts VCM there (the clipped output held the double layer's discharge); R21's change.
+     - Startup at every crossing: 553 to 745 us, 691 us at sf, -40 C, 1.62 V; pm_cm at sf, 85 C, 1.98 V 63.9
+       deg (doc/crossings.md). Fixed.
+   * - R42
+     - The window was 224 mV at sf, -40 C, 1.62 V, too narrow for 115 mV on each side.
+     - high
+     - CMFB degeneration 75 to 35 kOhm, paid for in pm_cm by R21.
+     - Window at least 264 mV at every crossing (fs, 85 C, 1.62 V), against 2 x (115 + 3 x 3.2) = 249 mV.
+       Fixed.
+   * - R43
+     - A ceiling copied from the V-I tail line would sit 91 to 192 mV above the CMFB tail line, which binds.
+     - high
+     - The ceiling replicates the CMFB tail line.
+     - Levels at slow and the crossings: the CMFB tail sets the least margin at slow and at most crossings.
+       Fixed.
+   * - R44
+     - With the floor a maximum, a slip in the V-I replica hides at the locked corners.
+     - high
+     - The fault narrows the V-I replica's sink and is judged in signoff/vcm_floor.toml at ss, 85 C and fs, -40
+       C, 1.62 V, where that line binds.
+     - ``signoff run signoff/vcm_floor.toml``: 140.8 mV clean, 56.0 / 79.0 mV with the fault, caught. Fixed.
+   * - R45
+     - A divider straight between the replicas would load the floor node and cut it off.
+     - high
+     - Both ends buffered by followers (no loop); their current in the power budget.
+     - Row ``power`` 89.1 uW at tt; levels at every crossing; start-up case 1 (supply ramp) rerun at every
+       crossing. Fixed.

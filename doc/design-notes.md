@@ -470,17 +470,17 @@ Figures from the schematic runs named in the README's results table (CI run) and
 | budget | plan (the architecture) | now | reason |
 |---|---|---|---|
 | Rdeg | about 76 kOhm (gm Rdeg about 22) | 68 kOhm | the V-I devices give gm Rdeg of about 9.5 at 10 uA; k = 8.1 needs the lower Rdeg |
-| VCM at slow / tt / fast | 0.40 / 0.50 / 0.70 V | 0.436 / 0.571 / 0.667 V | from the replica as built, RV l=1420; every level margin is at least 105.9 mV at the corners and 103.8 mV at the crossings (levels bench) |
+| VCM at slow / tt / fast | 0.40 / 0.50 / 0.70 V | 0.442 / 0.679 / 0.910 V | centred between the ceiling and floor replicas; every level margin is at least 149.1 mV at the corners and 131.8 mV at the crossings (levels bench) |
 | OTA + CMFB current | 12 uA | 14 uA | two 1 uA keep-alive units hold the first-stage nodes up when the input pair is cut off (design review R2) |
-| IREF and bias | 3 uA + 1 uA replica | about 2 uA | one unit feeds the replica; the rest are mirrors |
+| IREF and bias | 3 uA + 1 uA replica | about 7.3 uA | the centred VCM's three replicas, two followers and their sinks (plan's first estimate 7 uA) |
 | rings and buffers | 10 uA | about 6 uA for both rings | the current-fed ring draws its mirror's current plus about 0.2 uA for its first buffer |
-| total power at tt | 87 uW | 80 uW | the lines above |
+| total power at tt | 87 uW (93 with the centred VCM) | 89.1 uW | the lines above |
 | Kcco | about 0.27 MHz/uA | about 0.25 MHz/uA at tt | the current-fed ring's swing grows with its current; the ratio code divides it out |
 | S0 | about 1400 | 1416 | set from the channel bench at tt, for G0 = 1.000 count/nA |
 | DAC unit | about 18.5 nA | 18.6 / 18.1 / 19.0 nA at tt / slow / fast | as built; step 2.1 to 2.7 nA over the corners and samples |
 | noise (pA rms at tt) | OTA 10, V-I 6, tails 6, mirrors 16, DAC 2, rest 3 | OTA 6.5, V-I 1.8, tails 3.2, mirrors 12.6, rest 0.6 (14.7 in all); the ring's own inverters about 7 (a calculation outside any bench); the DAC not simulated | noise bench |
 | noise groups on the extracted core (pA rms at tt) | as above | tails 3.2, mirrors 12.6, feedback network 0.5, core and the rest 6.7 (14.7 in all; 14.7 on the schematic too) | the noise bench takes its groups from the blocks that stay schematic (design review R17) |
-| common-mode margin at fast | at least 55 deg | 62.0 deg on the schematic, 56.6 extracted | the drawn core's 2.54 pF of wiring capacitance |
+| common-mode margin at fast | at least 55 deg | 69.4 deg on the schematic, 65.1 extracted (core_loop) | the loads at l=6 and the 15 um sense bypass moved the VCMFB pole up; the redrawn core's wiring costs 3.1 to 4.3 deg |
 | channel bench CPU a corner | 8 minutes | about 7 minutes alone at tt (396 s) | the -600 nA level is a 2 ms power-up that must carry the counter wrap at slow; the logic's edges are replayed in Icarus, which halved the run |
 | lock bench CPU a corner | about 7 minutes (first cut) | about 8 minutes | a 5 ns step is needed to remove the solver's pull between the rings |
 
@@ -491,8 +491,7 @@ equations, how the values were chosen and the runs that checked them.
 
 ### Bias
 
-The bias cell contains the IREF diode, the PMOS unit reference (VBP) and the VCM replica of the bottom
-chain. It has no self-biased loop, so every current in it is a ratio of the bench's IREF.
+The bias cell contains the IREF diode, the PMOS unit reference (VBP) and the VCM generator. It has no self-biased loop, so every current in it is a ratio of the bench's IREF.
 
 The PMOS current unit is the reference of every VBP-gated source in the front end. It is a pfet_01v8 w=16
 l=8 (one finger) with its gate on VBP and its source returned to VDDA through a res_high_po w=1 l=308 (about
@@ -502,37 +501,80 @@ term. A source of N units is one device w=16N l=8 nf=N and one resistor w=N l=30
 squares at N times the width, and w is at least 1 um, where the sheet resistance no longer depends on width,
 so the units match by area.
 
-The VCM replica follows the bottom chain of the architecture (section Levels). Node X sits at the voltage of
-a replica ring-mirror unit plus I*RV, where the replica unit runs at the ring mirror's current density at
-ICTRL = 15.4 uA. VCM is X less the Vsg of an lvt PMOS diode at the V-I device's density at its largest
-current (about 14.6 uA). The condition V(ICTRL, max) <= VCM - swing + Vsg,VI - Vsd,VI then holds with
-Vsd,VI = I*RV - 0.22 V (the swing).
+VCM is centred in the headroom window (design review R40 to R45). Three replicas, each fed by VBP units
+and sunk by copies of one NMOS reference (w=16 l=16, fed by a PMOS unit), give the window's ends:
 
-I*RV is 0.42 V. It is made of the 0.22 V swing and 0.20 V for the V-I device's Vsd above its Vsd,sat, which
-the replica's Vsg, taken in moderate inversion, already exceeds. It was first 0.38 V, chosen in the levels
-bench to balance the top chain at slow (the CMFB tail) against the bottom chain at fast and 1.62 V; 0.42 V
-balances the same top chain against the output NMOS at ss devices with low R (section Crossings).
+- the ceiling, a replica of the CMFB tail line: a PMOS unit scaled 5/4 in width with 4/5 of its source
+  resistor carries 1 uA at 0.8 of its saturated current, so it sits just under Vds,sat; below it 55 kOhm
+  (the 35 kOhm degeneration plus the 20 mV that the smaller resistor does not drop), the lvt w=8 l=4 pair
+  device with its body on the tail node, and a 30 kOhm offset resistor. Its follower is an lvt w=40 l=4 at
+  1 uA, whose level-shift diode (w=25, 0.25 uA) runs at 1/2.5 of its density and takes off the rest of the
+  Vds,sat offset (n Ut ln 2.5);
+- the floor's V-I drain line: a ring-mirror replica (w=17.3 l=8 with w=1 l=250) sized for 16.6 uA (the V-I
+  current plus the DAC's at an end code), a V-I replica (w=2.41 l=1 at 0.1 uA), the swing as XRV (w=1
+  l=490, the only poly drop in the line) and a level shift (w=6 l=4 at 6 times the follower's density) for
+  the V-I device's Vds,sat;
+- the floor's output NMOS line: one unit into a w=10 l=4 diode at 4 times density (the output device's
+  Vds,sat) on XRO (w=1 l=564, the swing).
 
-One PMOS unit (1 uA) feeds X. 0.1 uA leaves through the lvt diode and 0.9 uA through RV and the NMOS
-replica. Because the lvt diode runs at a tenth of the replica's current, VCM's mismatch is about one unit's
-error times 0.42 V plus the lvt diode's own Vt mismatch. A 2:1 split made I*RV the difference of two
-currents and moved VCM by about 35 mV in mismatch runs at slow.
+The floor is the larger of its two lines, taken by two lvt followers (w=40 l=4) on one 1 uA tail. VCM is the
+midpoint of two matched 1 MOhm res_high_po halves (w=0.5 l=1500) between the two buffered ends, so a shift
+of one device type moves VCM by half of it, and no loop is added. The followers and level shifts have their
+body on their source, so a drawn bias cell needs isolated p-wells (deep n-well) for them. The cell draws
+7.25 uA against 2 uA before; power at tt rose from 79.9 to 89.1 uW.
 
-VCM is decoupled by a 40 x 40 um MIM (3.2 pF). The lvt diode at 0.1 uA leaves VCM at about 0.3 MOhm, and
-the gate capacitance of the CMFB pair would couple the common-mode loop's signal into it (3 deg of
-common-mode margin at fast). 3.2 pF holds VCM still above about 0.2 MHz, below the common-mode crossover.
+VCM is decoupled by a 40 x 40 um MIM (3.2 pF), which holds it still above about 0.2 MHz, below the
+common-mode crossover.
 
-VCM in the levels bench (benches/levels.sp), bias as its schematic, core extracted, RV l=1420:
+The levels bench (benches/levels.sp) now holds the trim DAC at codes 0 and 63 (R31), holds the ring-mirror
+outputs at the rings' own virtual-ground voltage from a ring-pair transient in the deck (R30; code 63's
+voltage interpolated, since the DAC only swaps its current between ICP and ICN), counts the mirror
+outputs' margins, and prints the window's ceiling, floor and VCM. The noise bench holds the mirror outputs
+at the same voltage (14.64 pA at tt against 14.64 with the old 1.0 V). Least margin, the line that sets it,
+VCM and the window, bias as its schematic, core extracted (crossings from `make crossings`, doc/crossings.md):
 
-| condition | VCM |
-|---|---|
-| slow / tt / fast | 0.436 / 0.571 / 0.667 V |
-| slow at 1.98 V | 0.457 V |
-| fast at 1.62 V | 0.655 V |
-| ss devices, low R and C / ff devices, high R and C | 0.308 / 0.816 V |
+| condition | least margin | set by | VCM | window |
+|---|---|---|---|---|
+| tt | 269.9 mV | CMFB tail | 679 mV | 562 mV |
+| slow | 149.1 mV | CMFB tail | 442 mV | 333 mV |
+| fast | 228.3 mV | OTA load (independent of VCM) | 910 mV | 786 mV |
+| fs, 85 C, 1.62 V (narrowest) | 131.8 mV | CMFB tail (V-I drain 132.2) | 826 mV | 264 mV |
+| sf, -40 C, 1.62 V | 138.0 mV | CMFB tail | 402 mV | 277 mV |
+| ss, 85 C, 1.62 V | 140.7 mV | CMFB tail | 608 mV | 303 mV |
+| ff, 85 C, 1.62 V | 149.2 mV | V-I drain | 742 mV | 310 mV |
 
-With RV l=1284, over 5 mismatch seeds at slow and fast, VCM moved by -25 to +4 mV; that run was not
-repeated with l=1420, and at slow the CMFB tail now has about 6 mV of its margin to spare for it.
+Over 10 mismatch samples (`make mismatch-levels`, seed 4, doc/mismatch.md) VCM's sigma is about 3.2 mV at
+slow and at the two narrowest crossings, so the rule of a window of at least 2 x (115 mV + 3 sigma) asks
+249 mV at fs, 85 C, 1.62 V, where the window is 264 mV nominal and 252 mV at the worst sample.
+
+Failures met on the way:
+
+- **The ceiling chain collapsed.** A w=8 l=16 sink taken as an IREF copy drew 26 % more than the w=2 l=4
+  IREF diode, because the model bins by L. Fix: sinks copy at the same L.
+- **The replica tail unit sat at a corner-dependent point of its curve.** Widening it by 5/4 with the same
+  source resistor raised its saturated current by only 7 % through the degeneration. Fix: the width and
+  the resistor scaled together, and the missing 20 mV moved into the degeneration replica.
+- **The ceiling follower's current source ran out of headroom at fs, 85 C, 1.62 V**, from about 0.2 V of body
+  effect with the follower's source near 1 V. Fix: body on source. The density offset first had the wrong
+  sign, which put the ceiling about 55 mV high.
+- **The V-I floor replica read +70 mV cold and -24 mV hot**: its level-shift diode's source sat about 0.4 V
+  from the follower's, so their body effects differed. Fix: body on source in the floor's followers and
+  level shifts.
+- **VCM's sigma was 10.5 mV**, because the sinks copied IREF while the units they balance copied VBP. Fix:
+  the NMOS sink reference fed by a PMOS unit (3.2 mV).
+- **The first levels deck took 76 CPU-seconds a corner**: six free-running rings at reltol 1e-4, two
+  transients and a netlist re-expansion at every reset. Fix: one transient at reltol 1e-3 (VG within about
+  1 mV), `alter` in place of alterparam and reset, replica currents copied by current-controlled sources,
+  code 63 interpolated: 18 to 23 s a corner (about 4 s before). The noise bench's ring run adds about 8 s.
+- **The first mirror-output replica ran backwards**: i(VOP) is negative. Fix: a current-controlled source of
+  gain -1.
+- **The noise deck lost its plots** after the ring transient, which renumbers them. Fix: `setplot previous`.
+- **The RV decimal-point fault was no longer caught** (R44). Because the floor is a maximum, a ten times
+  shorter RV only brings the V-I line down to the output NMOS line (100.6 mV at ss, 85 C). Fix: the fault
+  now narrows the V-I replica's sink from w=16 to 1.6, which removes the V-I line, and it is judged in
+  signoff/vcm_floor.toml at ss, 85 C and fs, -40 C (both 1.62 V, R and C high), where that line binds:
+  56.0 / 79.0 mV with the fault against 140.8 mV without. At tt, slow and fast it leaves 218 / 162 / 229 mV,
+  hidden behind the output NMOS line as the review foresaw.
 
 ### OTA
 
