@@ -114,3 +114,9 @@ def test_capture_writes_a_record_that_renders(tmp_path):
 def test_capture_refuses_a_garbled_run(tmp_path, verdict, ring_lines):
     with pytest.raises(rt.RecordError):
         rt.capture(fake_run(tmp_path, verdict, ring_lines), "9e00bb1", 1, 1, tmp_path / "record")
+
+
+def test_datasheet_rows_at_one_corner_side_by_side():
+    table = rt.datasheet_table(CASE)
+    assert table_row(table, "setup slack at slow; at fast (5 % derate)")[1:5] == [">= 0", "", "492.7; 497.8", ""]
+    assert table_row(table, "routing and antenna violations after detailed route")[1] == "<= 0"

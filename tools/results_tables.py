@@ -261,9 +261,9 @@ DATASHEET_ROWS = (
     ("trim step, largest of the samples", "trim_step", "largest", 2, False, "nA", "extracted", "trim"),
     ("static INL, end-point, 9 inputs", "inl", "one", 3, False, "% of 1.2 uA", "extracted", "inl"),
     ("input-referred noise, 0.1 to 10 Hz", "noise", "one", 2, False, "pA rms", "extracted", "noise"),
-    ("ring flicker referred to the input, 0.1 to 10 Hz", ("model", "ring_noise_pa"), "one", 1, False, "pA rms",
+    ("ring flicker referred to the input, 0.1 to 10 Hz", ("figure", "model", "ring_noise_pa"), "one", 1, False, "pA rms",
      "extracted block runs", "model"),
-    ("noise with the ring flicker, in quadrature", ("model", "in_total_pa"), "one", 1, False, "pA rms",
+    ("noise with the ring flicker, in quadrature", ("figure", "model", "in_total_pa"), "one", 1, False, "pA rms",
      "extracted block runs", "model"),
     ("phase margin, differential loop", "pm_dm", "one", 1, False, "deg", "extracted", "stability"),
     ("phase margin, common-mode loop", "pm_cm", "one", 1, False, "deg", "extracted", "stability"),
@@ -274,12 +274,21 @@ DATASHEET_ROWS = (
      "schematic (cco alone)", "lock"),
     ("model gain against transistors", "model_gain", "one", 3, True, "%", "model", "model"),
     ("SNDR, 600 nA tone at 1 Hz, 0.1 to 10 Hz (stretch)", "sndr", "one", 1, False, "dB", "model", "model"),
+    ("logic bench: failed checks; output bits unknown after reset", ("logic_bench", "logic_reset"), "one", 0,
+     False, "", "RTL with the model", "logic"),
+    ("setup slack at slow; at fast (5 % derate)", ("flow_setup_slow", "flow_setup_fast"), "one", 1, False, "ns",
+     "routed logic", "flow"),
+    ("hold slack at slow; at fast (5 % derate)", ("flow_hold_slow", "flow_hold_fast"), "one", 2, False, "ns",
+     "routed logic", "flow"),
+    ("routing and antenna violations after detailed route", "flow_violations", "one", 0, False, "",
+     "routed logic", "flow"),
 )
 
 
 def datasheet_limit(limits, row):
     text = limit_text(limits[row], with_unit=False)
-    if limits[row].get("corners") == ["tt"]:
+    # a row the specification gives at tt alone, not one that no process corner bears on
+    if limits[row].get("corners") == ["tt"] and "corner" not in limits[row].get("reason", ""):
         text += " at tt"
     if row == "gain":
         text += f" (tt: {limit_text(limits['function_tt'], with_unit=False)})"
@@ -293,12 +302,23 @@ def datasheet_table(record):
     limits = read_limits("rovcco")
     lines = ["| parameter | limit | min | typ | max | unit | netlist | bench |", "|---|---|---|---|---|---|---|---|"]
     for label, source, how, digits, signed, unit, netlist, bench in DATASHEET_ROWS:
-        if isinstance(source, tuple):
+        if isinstance(source, tuple) and source[0] == "figure":
             try:
-                per = {c: [figures[(source[0], c, source[1])]] for c in CORNERS}
+                per = {c: [figures[(source[1], c, source[2])]] for c in CORNERS}
             except KeyError as e:
                 raise RecordError(f"figure {e} is not in the record") from None
             limit = ""
+        elif isinstance(source, tuple):
+            # rows of one corner shown side by side
+            parts = [corner_values(values, r, limits[r]) for r in source]
+            if any(set(p) != {"tt"} for p in parts):
+                raise RecordError(f"{label}: rows {source} must stand at tt alone")
+            limits_text = {datasheet_limit(limits, r).replace(" at tt", "") for r in source}
+            limit = "; ".join(sorted(limits_text)) if len(limits_text) == 1 else \
+                "; ".join(datasheet_limit(limits, r) for r in source)
+            typ = "; ".join(cell(p["tt"], how, digits, signed) for p in parts)
+            lines.append(f"| {label} | {limit} |  | {typ} |  | {unit} | {netlist} | {bench} |")
+            continue
         else:
             per = corner_values(values, source, limits[source])
             limit = datasheet_limit(limits, source)
