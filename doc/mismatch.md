@@ -137,12 +137,12 @@ The levels bench at 10 mismatch samples a corner, at slow and at the two crossin
 | Run | |
 |---|---|
 | Command | `signoff sim crossings/range.toml levels --samples 10 --seed 4 --corner slow,fs_hot_1v62,sf_cold_1v62 -j 2 --out build/mismatch_levels/run` |
-| Started | 2026-12-23T18:54:13Z |
-| Finished | 2026-12-23T18:57:03Z (exit status 0) |
+| Started | 2026-12-23T19:03:36Z |
+| Finished | 2026-12-23T19:06:46Z (exit status 0) |
 | Netlist | schematics of bias, trim_dac, tia_network, ring; every other block from its layout's extraction |
 
 | Corner | Samples | Measured | Least margin (mV) | Set by | VCM mean (mV) | VCM sigma (mV) | VCM span (mV) | Least window (mV) | 2 x (115 + 3 sigma) (mV) | Samples failing the row |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow | 10 | 10 | 142.5 (sample 40008) | top_cmfb_tail_c0_0_mv | 441.7 | 3.15 | 438.1 to 446.7 | 323.9 | 248.9 | none |
-| fs_hot_1v62 | 10 | 10 | 125.2 (sample 40005) | bot_vi_p_c63_p600_mv | 825.1 | 3.18 | 821.4 to 831.2 | 252.0 | 249.1 | none |
-| sf_cold_1v62 | 10 | 10 | 130.7 (sample 40008) | top_cmfb_tail_c0_0_mv | 402.3 | 3.25 | 398.4 to 406.2 | 267.6 | 249.5 | none |
+| slow | 10 | 10 | 142.3 (sample 40006) | top_cmfb_tail_c0_0_mv | 441.7 | 3.15 | 438.1 to 446.7 | 323.1 | 248.9 | none |
+| fs_hot_1v62 | 10 | 10 | 124.9 (sample 40006) | top_cmfb_tail_c0_0_mv | 825.1 | 3.18 | 821.4 to 831.2 | 252.9 | 249.1 | none |
+| sf_cold_1v62 | 10 | 10 | 131.9 (sample 40006) | top_cmfb_tail_c0_0_mv | 402.3 | 3.25 | 398.4 to 406.2 | 266.5 | 249.5 | none |
