@@ -195,7 +195,7 @@ meaning is at risk), low (cost or clarity).
      - VCM centred between replicas of the window's ends (R40); the swing is the only poly drop in each floor
        line; CMFB degeneration 75 to 35 kOhm opens the top chain.
      - Row ``levels``: 269.9 / 149.1 / 228.3 mV at tt / slow / fast; 131.8 mV at the narrowest crossing; 10
-       mismatch samples at slow and the two narrowest crossings, least 125.2 mV, VCM sigma 3.2 mV
+       mismatch samples at slow and the two narrowest crossings, least 124.9 mV, VCM sigma 3.2 mV
        (doc/mismatch.md). Fixed.
    * - R23
      - The CMFB sense resistors extract as res_high_po_0p35, 14 % above the generic model the schematic used.
