@@ -45,3 +45,21 @@ def test_netlist_line():
         ("schematic", "bias, ring")
     assert rr.netlist_line("Not a sign-off. Extracted; runs in b\n") == ("extracted", None)
     assert rr.netlist_line("row x, met: 1\n") is None
+
+
+def test_mv_figures_known_answer_and_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vcm_mv = 412.5\nnoise = 3\nmin_margin_mv = -2.25\n")
+    assert rr.mv_figures(log) == {"vcm_mv": 412.5, "min_margin_mv": -2.25}
+    log.write_text("vcm_mv = n/a\n")
+    with pytest.raises(rr.RecordError):
+        rr.mv_figures(log)
+    with pytest.raises(rr.RecordError):
+        rr.mv_figures(tmp_path / "missing.log")
+
+
+def test_run_table_says_an_unfinished_run():
+    run = {"command": "signoff sim a.toml levels", "started": "2026-12-23T04:39:30Z", "netlist": "schematic"}
+    assert "| Finished | not recorded: the run did not finish |" in rr.run_table(run)
+    run.update(finished="2026-12-23T05:00:00Z", exit=1)
+    assert "| Finished | 2026-12-23T05:00:00Z (exit status 1) |" in rr.run_table(run)

@@ -167,16 +167,7 @@ def read_levels(run):
         return None
     where = run["corner"] + "".join(f"_{k}_{v}" for k, v in run["at"].items())
     path = pathlib.Path(run["folder"]) / "run" / "spec" / "levels" / where / "run.log"
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise RecordError(f"cannot read the levels log: {e}") from None
-    figures = {}
-    for name, value in re.findall(r"^(\w+_mv) = (\S+)\s*$", text, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise RecordError(f"{path}: {name} = {value!r} is not a number") from None
+    figures = rr.mv_figures(path)
     missing = [n for n in LEVELS_FIGURES if n not in figures]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)} (garbled, or the run stopped)")

@@ -39,3 +39,29 @@ def netlist_line(console_text):
     closing line 'Not a sign-off. Schematic of A, B; runs in ...'; None when the line is missing."""
     mm = re.search(r"^Not a sign-off\. (Schematic|Extracted|Configured)(?: of ([^;]+))?;", console_text, re.M)
     return (mm.group(1).lower(), mm.group(2)) if mm else None
+
+
+def mv_figures(path, text=None):
+    """{name: value} of the "NAME_mv = value" lines of a bench log; a value that is not a number raises."""
+    if text is None:
+        try:
+            text = pathlib.Path(path).read_text()
+        except OSError as e:
+            raise RecordError(f"cannot read {path}: {e}") from None
+    figures = {}
+    for name, value in re.findall(r"^(\w+_mv) = (\S+)\s*$", text, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise RecordError(f"{path}: {name} = {value!r} is not a number") from None
+    return figures
+
+
+def run_table(run):
+    """The markdown lines of a run's command, start, finish and netlist."""
+    lines = ["| Run | |", "|---|---|", f"| Command | `{run['command']}` |", f"| Started | {run['started']} |"]
+    if "finished" in run:
+        lines.append(f"| Finished | {run['finished']} (exit status {run['exit']}) |")
+    else:
+        lines.append("| Finished | not recorded: the run did not finish |")
+    return lines + [f"| Netlist | {run['netlist']} |"]
