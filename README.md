@@ -124,8 +124,10 @@ and the passives against the transistors) and the levels, stability and start-up
 crossings/range.toml (ss, ff, sf and fs, each at -40 C and 85 C, at 1.62 V with R and C high and at 1.98 V
 with them low). Every row is met there (doc/crossings.md): the least headroom margin is 131.8 mV (fs, 85 C,
 1.62 V), the least common-mode margin 63.2 deg and the longest start-up 745 us. Over 10 mismatch samples at
-slow and at the two narrowest crossings the least headroom margin is 124.9 mV (`make mismatch-levels`), and
-the trim rows at 30 samples a corner meet every row (`make mismatch30`, both in doc/mismatch.md). A 20 ms
+slow and at the two narrowest crossings the least headroom margin is 124.9 mV (`make mismatch-levels`,
+doc/mismatch.md). The trim rows at 30 samples a corner (`make mismatch30`, doc/mismatch.md) met every row
+before this work's circuit changes and were not rerun since; the crossings' trim runs (3 samples each) and
+CI's 10 samples a corner ran on the present design. A 20 ms
 overload of +-1.2 uA recovers in 260 to 555 us at the locked corners and in 2.3 ms at sf, -40 C, 1.62 V
 (`make overload`, design notes). The rows `levels` (design review R1) and `ring_lock` (second review, case
 1) are the project's own.
