@@ -88,12 +88,14 @@ def control(tag, max_step, edges, vth):
          "save " + " ".join(f"v({w})" for w in WAVES) + " v(xdut.outp) v(xdut.outn) v(xdut.vcm)",
          f"tran {max_step} {edges[4] + T_TAIL:g} 0 {max_step}",
          "* a measure that does not run leaves its guard value, which no check accepts"]
-    # ring periods over the measured window: first edge, tenth edge, then the last whole period in it
+    # ring periods over the measured window: first edge, 51st edge, then a whole period near the window's end.
+    # The count is sized from the first 50 periods less 1 %, because a ring that drifts by 0.1 % over the
+    # window (1283 periods at fast) would otherwise put the last edge past it.
     for ring, r in (("ringp", "p"), ("ringn", "n")):
-        c += [f"let {r}0 = -1", f"let {r}10 = -1", f"let {r}k = -1",
+        c += [f"let {r}0 = -1", f"let {r}50 = -1", f"let {r}k = -1",
               f"meas tran {r}0 when v({ring})={vth:g} rise=1 from={ta:g}",
-              f"meas tran {r}10 when v({ring})={vth:g} rise=11 from={ta:g}",
-              f"let {r}np = floor(({tb_:g} - {r}0) / (({r}10 - {r}0) / 10)) - 1",
+              f"meas tran {r}50 when v({ring})={vth:g} rise=51 from={ta:g}",
+              f"let {r}np = floor(0.99 * ({tb_:g} - {r}0) / (({r}50 - {r}0) / 50)) - 1",
               f"meas tran {r}k when v({ring})={vth:g} rise=$&{r}np from={ta:g}"]
     for v in ("outp", "outn", "vcm"):
         c += [f"let {v} = -1", f"meas tran {v} avg v(xdut.{v}) from={ta:g} to={tb_:g}"]
