@@ -173,6 +173,13 @@ Each design failure met on the way, with its cause and its fix. Newest last with
   0.05008 % and agree within 0.0015 % of full scale at every point. The bench takes 109 CPU-seconds at tt
   against 196.
 
+- **The channel bench stopped at fast after the VCM change** (CI run of f415f42): "ring P: edges 40.6 us ..
+  1040.44 us (1283) outside the window". The count of whole periods in the 1 ms window was sized from the
+  first 10 periods less one; at +600 nA ring P makes 1283 periods there, and a drift of 0.1 % over the
+  window puts the last counted edge past its end. Fix: the count is sized from the first 50 periods less
+  1 %; the gain comes from the replayed counts and did not move (0.92646 cpn at fast,
+  `signoff sim signoff/rovcco.toml channel --corner fast`, 8.6 CPU-minutes).
+
 ## Integration of the whole channel
 
 - **Typical gain 0.903 count/nA after the ring was replaced.** Cause: the current-fed ring's frequency is
