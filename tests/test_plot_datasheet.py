@@ -226,3 +226,14 @@ def test_model_spectrum_must_match_its_figure_and_exist(tmp_path):
     (folder / "spec" / "model" / "fast" / "model_codes.txt").unlink()
     with pytest.raises(pd.measure.MeasureError, match="fast"):
         pd.load_sndr(folder)
+
+
+def test_reads_levels_with_their_period_counts():
+    line = "level: iin {i} nA fP 409440 Hz over 12 periods fN 1.01411E+06 Hz over 30 periods x {x} output CM " \
+           "error -0.00431955 V"
+    text = "\n".join(line.format(i=i, x=-i / 1412.5) for i in (600, -600, 0, 150, -150, 300, -300, 450, -450))
+    inputs, x = pd.read_levels(text)
+    assert inputs[0] == -600 and inputs[-1] == 600
+    assert x[0] == pytest.approx(600 / 1412.5) and x[-1] == pytest.approx(-600 / 1412.5)
+    with pytest.raises(pd.measure.MeasureError):
+        pd.read_levels(text.replace("over 12 periods", "over many periods"))

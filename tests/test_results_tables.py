@@ -120,3 +120,7 @@ def test_datasheet_rows_at_one_corner_side_by_side():
     table = rt.datasheet_table(CASE)
     assert table_row(table, "setup slack at slow; at fast (5 % derate)")[1:5] == [">= 0", "", "492.7; 497.8", ""]
     assert table_row(table, "routing and antenna violations after detailed route")[1] == "<= 0"
+
+
+def test_published_tables_are_the_records():
+    assert rt.render(ROOT / "doc" / "record", check=True) == []

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-LEVEL = re.compile(r"^level: iin (\S+) nA fP (\S+) Hz fN (\S+) Hz x (\S+) ")
+LEVEL = re.compile(r"^level: iin (\S+) nA fP (\S+) Hz (?:over \d+ periods )?fN (\S+) Hz (?:over \d+ periods )?x (\S+) ")
 SETTLED = re.compile(r"^case 1: settled after (\S+) us")
 CORNERS = ("tt", "slow", "fast")
 NOISE_BAND_HZ = (0.1, 10.0)
