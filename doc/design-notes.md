@@ -289,6 +289,22 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   a false lock). KLU and Sparse 1.3 took the same time. The room was bought in the inl bench instead (196
   to 109 CPU-seconds a corner, section CCO).
 
+- **CPU of the benches that this work changed** (CI run of 00b949c unless said; 110 CPU-minutes in all):
+
+  | bench | before | now |
+  |---|---|---|
+  | inl | 196 s at tt | 103 to 155 s a corner (109 s at tt alone) |
+  | levels | about 4 s a corner | 18 to 23 s a corner (ring-pair run, both DAC end codes), 7 runs in CI with vcm_floor.toml and its fault |
+  | noise | under 10 s | about 8 s more (ring-pair run) |
+  | stability | under 10 s | about 1.1 s more (the common-mode step) |
+  | trim | 32.9 minutes for 30 samples (baseline run of 2856511's successor, two at a time) | 37.5 minutes |
+  | lock | about 20 minutes | 20.3 minutes (unchanged deck) |
+  | vcm_floor.toml | | 84 s with its fault |
+
+  The trim samples read 65 to 71 s each alone at tt against 52 s before; a scratch search run with the
+  bias cell of before and of now took the same analysis time (2.50 against 2.57 s), so the cause is not the
+  bias cell, and no run isolated it.
+
 ## Logic flow
 
 - **Yosys's own reader stopped at the loop in gray2bin.** Fix: the flow reads the SystemVerilog through
