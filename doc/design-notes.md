@@ -297,7 +297,7 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   | levels | about 4 s a corner | 18 to 23 s a corner (ring-pair run, both DAC end codes), 7 runs in CI with vcm_floor.toml and its fault |
   | noise | under 10 s | about 8 s more (ring-pair run) |
   | stability | under 10 s | about 1.1 s more (the common-mode step) |
-  | trim | 32.9 minutes for 30 samples (baseline run of 2856511's successor, two at a time) | 37.5 minutes |
+  | trim | 32.9 minutes for 30 samples (a run of this work's first commit, two benches at a time) | 37.5 minutes |
   | lock | about 20 minutes | 20.3 minutes (unchanged deck) |
   | vcm_floor.toml | | 84 s with its fault |
 
