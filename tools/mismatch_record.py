@@ -55,13 +55,7 @@ def read_sample(path):
         text = pathlib.Path(path).read_text()
     except OSError as e:
         raise RecordError(f"cannot read {path}: {e}") from None
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
-        if name in FIGURES:
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise RecordError(f"{path}: {name} = {value!r} is not a number") from None
+    figures = rr.log_figures(path, text, "|".join(map(re.escape, FIGURES)))
     failure = re.findall(r"^trim bench: (.+)$", text, re.M)
     if figures and set(figures) != set(FIGURES):
         raise RecordError(f"{path}: garbled, figures {sorted(set(FIGURES) - set(figures))} missing")

@@ -41,20 +41,26 @@ def netlist_line(console_text):
     return (mm.group(1).lower(), mm.group(2)) if mm else None
 
 
-def mv_figures(path, text=None):
-    """{name: value} of the "NAME_mv = value" lines of a bench log; a value that is not a number raises."""
+def log_figures(path, text=None, name=r"\w+"):
+    """{name: value} of the "NAME = value" lines of a bench log whose name matches `name`; a value that is
+    not a number raises."""
     if text is None:
         try:
             text = pathlib.Path(path).read_text()
         except OSError as e:
             raise RecordError(f"cannot read {path}: {e}") from None
     figures = {}
-    for name, value in re.findall(r"^(\w+_mv) = (\S+)\s*$", text, re.M):
+    for key, value in re.findall(r"^(" + name + r") = (\S+)\s*$", text, re.M):
         try:
-            figures[name] = float(value)
+            figures[key] = float(value)
         except ValueError:
-            raise RecordError(f"{path}: {name} = {value!r} is not a number") from None
+            raise RecordError(f"{path}: {key} = {value!r} is not a number") from None
     return figures
+
+
+def mv_figures(path, text=None):
+    """The "NAME_mv = value" figures of a bench log."""
+    return log_figures(path, text, r"\w+_mv")
 
 
 def run_table(run):
