@@ -5,10 +5,10 @@ Every finding of the reviews of the plan, with its severity, the fix (or the rea
 run that covers it, and its status. The first round (R1 to R12) was held on the plan before any circuit
 existed; S1 is the case of the second review of the plan; R13 to R20 come from the review of the first cut
 against the drawn core, the model and the flow; RN is the ring-noise item that the first cut left open; R21 to
-R34 come from the review of the built channel and R40 to R45 from its runs at the corners beyond the recorded
-crossings. "Schematic" means the hand-written netlists in ngspice with
-junction areas and estimated wire loads; "extracted" means the core's layout extracted with its
-capacitance, the rest schematic.
+R34 come from the review of the built channel, R40 to R45 from its runs at the corners beyond the recorded
+crossings and R46 from a power-up with the sensor's current already flowing. "Schematic" means the
+hand-written netlists in ngspice with junction areas and estimated wire loads; "extracted" means the core's
+layout extracted with its capacitance, the rest schematic.
 
 Severity: high (a row or the function fails, or a failure is hidden), medium (a row's margin or a figure's
 meaning is at risk), low (cost or clarity).
@@ -311,3 +311,9 @@ meaning is at risk), low (cost or clarity).
      - Both ends buffered by followers (no loop); their current in the power budget.
      - Row ``power`` 89.1 uW at tt; levels at every crossing; start-up case 1 (supply ramp) rerun at every
        crossing. Fixed.
+   * - R46
+     - Sensor current flowing before power-up charges Cdl; the front end starts saturated and CODE is wrong
+       while VALID can be high.
+     - high
+     - No circuit change; the datasheet says to start the current after VDDA.
+     - No bench covers it. Documented.

@@ -30,7 +30,7 @@ between them.
 | RST_N | logic | digital in | asynchronous reset, active low |
 | CODE[15:0] | logic | digital out | S0 (dP - dN)/(dP + dN), two's complement, 4 fractional bits (16 LSB = 1 count) |
 | SUM[14:0] | logic | digital out | dP + dN of the sample |
-| VALID | logic | digital out | CODE and SUM are a good sample |
+| VALID | logic | digital out | CODE and SUM are a good sample once the front end has settled. VALID does not see a saturated front end. |
 
 CODE, SUM and VALID after CLK edge n describe the ring counts between edges n-3 and n-2. VALID is high only
 from the 5th CLK edge after reset, and only while SUM lies within +-50 % of its design value of 1440 and each
@@ -126,6 +126,10 @@ crossing, as for the differential loop.
 
 The plot shows the supply-ramp case at tt, which settles in about 28 us (CI run of 00b949c). The start-up row is the worst of
 five cases; the slowest are those with the double layer started at +3 mV and -3 mV.
+No case has the sensor's current flowing before VDDA is up. A power-up with the sensor's current already
+flowing fails: the current charges Cdl while the chip is unpowered, so the front end starts saturated and can
+discharge Cdl only through Rf. Until it has, CODE is wrong while VALID can still be high, far beyond the
+start-up row. Start the sensor's current after VDDA is up.
 
 After an overload longer than the start-up row's 2 ms the front end takes longer to recover, because the
 double layer holds more charge: after 20 ms of +-1.2 uA it recovers in 260 us at tt, 555 us at slow and 405 us
