@@ -305,6 +305,13 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   bias cell of before and of now took the same analysis time (2.50 against 2.57 s), so the cause is not the
   bias cell, and no run isolated it.
 
+- **The flow timed out on a slower machine.** A fresh-clone CI run of 6bdfe6b (a datasheet change alone)
+  read SIGNOFF FAIL for rovcco.toml, in 52 minutes of wall time and 237 CPU-minutes. The flow bench had
+  not finished after its 25 minutes, and every other row passed. Cause: that machine is 1.9 times slower
+  per core, from the inl bench alone at tt (206 CPU-s against 109, the same INL). Global route took 5.9
+  minutes, and detailed routing finished only at about 25 minutes. The channel at fast took 17 of its 20.
+  Fix: patience = 2 in signoff/rovcco.toml doubles every time-out. No figure depends on it.
+
 ## Logic flow
 
 - **Yosys's own reader stopped at the loop in gray2bin.** Fix: the flow reads the SystemVerilog through
