@@ -191,3 +191,8 @@ The largest parts in that run are the trim bench (37.5 minutes for its 30 sample
 lock bench (20.3, wall time of its runs), the channel (about 8.6 CPU-minutes a corner) and the flow (15 on
 one core). The inl bench now takes 1.7 to 2.6 minutes a corner against about 3.3, and the levels bench about 20 s a corner against 4 (its ring-pair run and both trim
 end codes); the design notes give each bench's figure.
+
+On a machine 1.9 times slower per core (the inl bench alone at tt: 206 CPU-s against 109), the CI run of
+3c1dc91 (fresh clone, empty HOME) read SIGNOFF PASS for all three configurations, with the same figures.
+It took 51 minutes of wall time and 235 CPU-minutes, outside both aims. Its flow took 26.3 minutes, past
+the flow bench's 25, so signoff/rovcco.toml sets patience = 2, which doubles every time-out.

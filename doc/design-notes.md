@@ -310,7 +310,9 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   not finished after its 25 minutes, and every other row passed. Cause: that machine is 1.9 times slower
   per core, from the inl bench alone at tt (206 CPU-s against 109, the same INL). Global route took 5.9
   minutes, and detailed routing finished only at about 25 minutes. The channel at fast took 17 of its 20.
-  Fix: patience = 2 in signoff/rovcco.toml doubles every time-out. No figure depends on it.
+  Fix: patience = 2 in signoff/rovcco.toml doubles every time-out. No figure depends on it. The CI run of
+  3c1dc91 on the same machine read SIGNOFF PASS for all three configurations, with the figures of the run
+  of 00b949c, in 51 minutes and 235 CPU-minutes; its flow took 26.3 minutes.
 
 ## Logic flow
 
