@@ -184,7 +184,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 The CI run named under the results table (fresh clone of 00b949c on 8 cores, an empty HOME, ../shared beside
 it) read SIGNOFF PASS for core.toml, rovcco.toml and vcm_floor.toml in 25.7 minutes of wall time and 110
-CPU-minutes (user plus system, children included), inside the aims of 30 and 120; CI prints both on its
+CPU-minutes (user plus system, children included), inside the aims of 30 minutes and 200 CPU-minutes; CI prints both on its
 last line. An earlier fresh-clone run of this work, of f415f42, took 28 minutes and 120.9 CPU-minutes while
 other simulations shared the machine, and stopped on the channel bench's window at fast (design notes).
 The largest parts in that run are the trim bench (37.5 minutes for its 30 samples, from its own timings), the
@@ -192,7 +192,7 @@ lock bench (20.3, wall time of its runs), the channel (about 8.6 CPU-minutes a c
 one core). The inl bench now takes 1.7 to 2.6 minutes a corner against about 3.3, and the levels bench about 20 s a corner against 4 (its ring-pair run and both trim
 end codes); the design notes give each bench's figure.
 
-On a machine 1.9 times slower per core (the inl bench alone at tt: 206 CPU-s against 109), the CI run of
-3c1dc91 (fresh clone, empty HOME) read SIGNOFF PASS for all three configurations, with the same figures.
-It took 51 minutes of wall time and 235 CPU-minutes, outside both aims. Its flow took 26.3 minutes, past
-the flow bench's 25, so signoff/rovcco.toml sets patience = 2, which doubles every time-out.
+On a machine 1.9 times slower per core, the CI run of 3c1dc91 (fresh clone, empty HOME) read SIGNOFF PASS
+for all three configurations with the same figures, in 51 minutes of wall time and 235 CPU-minutes: outside
+both aims, and listed in signoff/pending. Its flow outran its 25-minute time-out, so signoff/rovcco.toml
+sets patience = 2 (rovcco design notes, section CI time of the channel bench).
