@@ -192,7 +192,8 @@ lock bench (20.3, wall time of its runs), the channel (about 8.6 CPU-minutes a c
 one core). The inl bench now takes 1.7 to 2.6 minutes a corner against about 3.3, and the levels bench about 20 s a corner against 4 (its ring-pair run and both trim
 end codes); the design notes give each bench's figure.
 
-On a machine 1.9 times slower per core, the CI run of 3c1dc91 (fresh clone, empty HOME) read SIGNOFF PASS
-for all three configurations with the same figures, in 51 minutes of wall time and 235 CPU-minutes: outside
-both aims, and listed in signoff/pending. Its flow outran its 25-minute time-out, so signoff/rovcco.toml
-sets patience = 2 (rovcco design notes, section CI time of the channel bench).
+On a machine 1.9 times or more slower per core, the CI runs of 3c1dc91 and fcc3a4d (fresh clones, empty
+HOME) read SIGNOFF PASS for all three configurations with the same figures, in 51 and 62 minutes of wall time
+and 235 and 301 CPU-minutes: outside both aims, and listed in signoff/pending. The flow took 26.3 and 32.7
+minutes there, past its 25-minute time-out, so signoff/rovcco.toml sets patience = 2 (rovcco design notes,
+section CI time of the channel bench).

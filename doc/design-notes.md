@@ -312,7 +312,8 @@ Runs of `signoff sim` on 2026-12-23 at tt (schematic unless stated), one ngspice
   minutes, and detailed routing finished only at about 25 minutes. The channel at fast took 17 of its 20.
   Fix: patience = 2 in signoff/rovcco.toml doubles every time-out. No figure depends on it. The CI run of
   3c1dc91 on the same machine read SIGNOFF PASS for all three configurations, with the figures of the run
-  of 00b949c, in 51 minutes and 235 CPU-minutes; its flow took 26.3 minutes.
+  of 00b949c, in 51 minutes and 235 CPU-minutes; its flow took 26.3 minutes. The run of fcc3a4d, slower
+  still, took 62 minutes and 301 CPU-minutes, with the same figures; its flow took 32.7 minutes.
 
 ## Logic flow
 
